@@ -1,0 +1,39 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CORNER ?= tt
+BENCHES = function noise rise csa_loop follower_loop shaper_loop inl supply startup
+CONFIGS = $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all channel sizing pulse unit test signoff clean
+
+all: channel
+
+# the whole channel at one corner, every bench, results printed
+channel: benches/csi_pulse.spice
+	@for bench in $(BENCHES); do \
+		$(SIGNOFF) sim signoff/channel.toml $$bench --corner $(CORNER) || exit 1; \
+	done
+
+sizing:
+	$(PYTHON) sizing/gmid.py --out build/sizing
+	$(PYTHON) sizing/follower_noise.py
+
+benches/csi_pulse.spice: benches/csi_pulse.py
+	$(PYTHON) benches/csi_pulse.py
+
+pulse: benches/csi_pulse.spice
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: benches/csi_pulse.spice
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+test: unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,20 @@
+function: whole channel, CsI pulse, shaper peak at Cd and at 0 pF
+.param cdet=270p qin=100f
+.include channel_bench.spice
+vdd vdd 0 {vdd}
+xq far near csi_pulse qin={qin} tstart=1u
+
+.control
+optran 1 1 1 0 0 0
+op
+.endc
+.include dc_levels.spice
+.control
+tran 2n 5u 0 10n
+wrdata function_cd.txt v(out)
+alterparam cdet=0
+reset
+tran 2n 5u 0 10n
+wrdata function_cd0.txt v(out)
+.endc
+.end

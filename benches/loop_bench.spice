@@ -1,0 +1,21 @@
+* The channel's own wiring, block by block, with fold, fd and the OTA output each split into a driving side
+* (node_x) and a driven side (node_y). A loop bench joins two of them with 0 V and probes the third.
+.include ../spice/core.spice
+.include ../spice/csa.spice
+.include ../spice/follower.spice
+.include ../spice/bias.spice
+.include ../spice/ota.spice
+.include ../spice/shaper.spice
+.include detector.spice
+
+xcore vdd 0 in fold_x rep fg bsout fd_x core
+xcsa vdd 0 in fold_y csa_out rep vgrf vbn vbp vcn vcp csa
+xfollower vdd 0 fg bsout fd_y vbn vbp vbg follower
+xbias vdd 0 iref vbn vbp vcn vcp vbg bias
+xota vdd 0 rep inn out_x vbn ota
+xshaper vdd 0 csa_out rep vgrf inn out_y shaper
+xdet in bsout near far detector cdet={cdet}
+cload out_y 0 2p
+
+ibias 0 iref 10u
+rbias iref 0 10meg noisy=0

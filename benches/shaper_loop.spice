@@ -1,0 +1,19 @@
+shaper_loop: loop gain of the shaper OTA at its output
+.param cdet=270p
+.include loop_bench.spice
+vdd vdd 0 {vdd}
+vfold fold_y fold_x 0
+vfd fd_y fd_x 0
+
+* probe: out_x is the OTA's output, out_y the shaper's feedback and the load
+vprobe_x probe_x out_x 0
+vprobe probe_y probe_x dc 0 ac 1
+iprobe 0 probe_x dc 0 ac 0
+vprobe_y out_y probe_y 0
+.include loop_dc.spice
+
+.control
+set loop = shaper
+.endc
+.include tian.spice
+.end

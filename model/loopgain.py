@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+"""Loop gain and phase margin by Tian's double injection, from the two AC runs a loop deck writes.
+
+Each deck places `vprobe y x` (V(y) = V(x) + vz) and `iprobe 0 x` in the loop, x on the driving side and y on the
+driven side, and writes `wrdata NAME_v.txt v(x) v(y) i(vprobe)` with the voltage injected, then NAME_i.txt with the
+current injected.
+"""
+import argparse
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+
+class LoopError(Exception):
+    pass
+
+
+def read_run(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise LoopError(f"AC run {path} does not exist")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise LoopError(f"{path}: not a table of numbers ({error})") from None
+    if data.shape[1] != 9 or len(data) < 10:
+        raise LoopError(f"{path}: needs at least 10 rows of frequency with v(x), v(y), i(vprobe) (9 columns)")
+    if not np.all(np.isfinite(data)):
+        raise LoopError(f"{path}: holds non-finite values")
+    frequency = data[:, 0]
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise LoopError(f"{path}: frequencies are not positive and rising")
+    vx, vy, current = (data[:, column] + 1j * data[:, column + 1] for column in (1, 4, 7))
+    return frequency, vx, vy, current
+
+
+def loop_gain(voltage_run, current_run):
+    """Return ratio T = (Tv*Ti - 1) / (Tv + Ti + 2), positive at DC for negative feedback."""
+    frequency, vx, vy, _ = voltage_run
+    frequency_i, _, _, current = current_run
+    if len(frequency) != len(frequency_i) or not np.allclose(frequency, frequency_i):
+        raise LoopError("the two AC runs have different frequencies")
+    tv = -vx / vy
+    into_y = -current
+    ti = (1 - into_y) / into_y
+    return frequency, (tv * ti - 1) / (tv + ti + 2)
+
+
+def phase_margin(frequency, gain):
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if magnitude[0] <= 1:
+        raise LoopError(f"loop gain is {magnitude[0]:.3g} at the lowest frequency: no crossover to judge")
+    below = np.nonzero(magnitude < 1)[0]
+    if not len(below):
+        raise LoopError("loop gain stays above 1 over the whole sweep")
+    k = below[0]
+    position = np.log(magnitude[k - 1]) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
+    crossover = math.exp(np.log(frequency[k - 1]) + position * (np.log(frequency[k]) - np.log(frequency[k - 1])))
+    phase_at = phase[k - 1] + position * (phase[k] - phase[k - 1])
+    return crossover, 180 + phase_at - 360 * round(phase[0] / 360)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("pairs", nargs="+", help="FIGURE=NAME: print FIGURE from NAME_v.txt and NAME_i.txt")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    for pair in args.pairs:
+        figure, _, name = pair.partition("=")
+        if not figure or not name:
+            print(f"loopgain: {pair!r} is not FIGURE=NAME", file=sys.stderr)
+            return 1
+        try:
+            folder = pathlib.Path(args.dir)
+            frequency, gain = loop_gain(read_run(folder / f"{name}_v.txt"), read_run(folder / f"{name}_i.txt"))
+            crossover, margin = phase_margin(frequency, gain)
+        except LoopError as error:
+            print(f"loopgain: {name}: {error}", file=sys.stderr)
+            return 1
+        print(f"{figure} = {margin:.4g}")
+        print(f"{name}_dc_db = {20 * math.log10(abs(gain[0])):.4g}")
+        print(f"{name}_ugf_mhz = {crossover / 1e6:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

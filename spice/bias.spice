@@ -1,0 +1,45 @@
+* Bias: unit gates, cascode gates and the follower gate bias
+.subckt bias vdd vss iref vbn vbp vcn vcp vbg
+
+* unit NMOS reference
+* The stacked device puts the pin at about 0.63 V and doubles as a cascode gate, so the NMOS
+* feeds below work at the reference's own Vds.
+xmnref vbn vbn vss vss sg13_lv_nmos w=4u l=1u ng=1       ; unit, 10 uA, Vgs 0.35 V, gm/ID 13.3 (nmos_L1)
+xmnstack iref iref vbn vss sg13_lv_nmos w=20u l=0.5u ng=2 ; gm/ID 25, Vgs 0.28 V
+
+* unit PMOS reference
+xmpref vbp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=1       ; unit, 10 uA, Vsg 0.52 V, gm/ID 10 (pmos_L1)
+xmpfeed pfeed vbn vss vss sg13_lv_nmos w=4u l=1u ng=1
+xmpfeedc vbp iref pfeed vss sg13_lv_nmos w=20u l=0.5u ng=2
+
+* NMOS cascode gate
+xmcnfeed cnref vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=1
+xmcn cnref cnref cnsource vss sg13_lv_nmos w=4u l=0.5u ng=1  ; the cascode's density and L
+xrcn cnsource vss vss rhigh w=1u l=13u                     ; 19 kOhm, 0.2 V at tt (0.15 to 0.26 V over corners)
+
+* PMOS cascode gate
+xrcp vdd cpsource vss rhigh w=1u l=13u                     ; 19 kOhm, 0.2 V at tt
+xmcp cpref cpref cpsource vdd sg13_lv_pmos w=8u l=0.5u ng=1   ; the cascode's density and L
+xmcpfeed cpfeed vbn vss vss sg13_lv_nmos w=4u l=1u ng=1
+xmcpfeedc cpref iref cpfeed vss sg13_lv_nmos w=20u l=0.5u ng=2
+
+* cascode gate filters, 4.7 MOhm and 10 pF each (3.4 kHz)
+* The CSA's cascodes and its replica cascode pass noise on these gates to the input and to rep.
+* Only gate leakage flows, so the drop is under a millivolt.
+xrcnfilter cnref vcn vss rhigh w=0.5u l=50u b=31
+xccnfilter vcn vss cap_cmim w=81.6u l=81.6u
+xrcpfilter cpref vcp vss rhigh w=0.5u l=50u b=31
+xccpfilter vcp vdd cap_cmim w=81.6u l=81.6u
+
+* follower replica
+* bgtop is where bsout should sit: an NMOS Vgs plus 0.24 V, 0.61 V at fast_hot to 0.84 V at
+* slow_cold. A follower replica at the follower's density takes off its Vsg, and a diode at
+* 100 times the density of the fg path takes off that path's drop at its own leakage current.
+xmbgfeed bgtop vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2          ; 2 units, 10 uA each way
+xrbgmargin bgtop bglevel vss rhigh w=1u l=16u                     ; 24 kOhm
+xmbglevel bglevel bglevel vss vss sg13_lv_nmos w=1u l=1u ng=1     ; 10 uA/um, Vgs 0.50 V
+xmbgfollower bgtarget bgtarget bgtop bgtop sg13_lv_pmos w=40u l=0.3u ng=4   ; 1/100 of the follower, gm/ID 24
+xmbgsink bgtarget vbn vss vss sg13_lv_nmos w=4u l=1u ng=1
+xmbgdiode vbg vbg bgtarget bgtarget sg13_lv_pmos w=200u l=0.5u ng=20       ; 100 x the fg diode
+xrbgdiode vbg vss vss rhigh w=0.5u l=50u b=15                               ; 2.6 MOhm, about 80 nA, 100 x Ig at tt
+.ends

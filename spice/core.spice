@@ -1,0 +1,36 @@
+* Core: CSA input device with its replica, bootstrap follower and Cc
+.subckt core vdd vss in fold rep fg bsout fd
+
+* input device
+* 1.0 mA, 0.4 uA/um, gm/ID 19.7 (pmos_L0.5), gm 20 mS, Cgg 6.3 pF, Ig 0.26 nA at tt
+* white 1.0 nV/rtHz (gamma 1.28), flicker 6.4 nV/rtHz at 10 kHz over 1250 um2
+XMin fold in vdd vdd sg13_lv_pmos w=2500u l=0.5u ng=250
+
+* replica at rep, about 37 uA
+* One finger more than the 1:27 current ratio, because the replica sits at Vds = Vgs and the input
+* device at 1 V, and DIBL would otherwise put rep 4 mV below in.
+XMrep rep rep vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10
+XMdin1 vdd vdd vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1
+XMdin2 vdd vdd vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1
+
+* bootstrap follower, own n-well
+* 0.97 mA, 0.24 uA/um, gm/ID 23.8, gm 23.2 mS, Cg 5.9 pF, Cgd 1.5 pF, Ig 0.94 nA at tt
+XMfol fd fg bsout bsout sg13_lv_pmos w=4000u l=0.3u ng=400
+XMdfol1 bsout bsout bsout bsout sg13_lv_pmos w=10u l=0.3u ng=1
+XMdfol2 bsout bsout bsout bsout sg13_lv_pmos w=10u l=0.3u ng=1
+
+* coupling capacitor, 30 pF as four 7.5 pF plates
+* 30 pF rather than 20 pF: the gain from gate current on fg into the input falls from 12.8 to 8.7,
+* Cg may reach 6 pF under Cc/4, and Ab rises from 0.895 to 0.925 (follower noise optimization).
+XCc1 fg in cap_cmim w=70.7u l=70.7u
+XCc2 fg in cap_cmim w=70.7u l=70.7u
+XCc3 fg in cap_cmim w=70.7u l=70.7u
+XCc4 fg in cap_cmim w=70.7u l=70.7u
+
+* wire loads
+XCwin in vss cparasitic c=200f
+XCwfg fg vss cparasitic c=100f
+XCwbs bsout vss cparasitic c=200f
+XCwfold fold vss cparasitic c=150f
+XCwfd fd vss cparasitic c=100f
+.ends core

@@ -1,0 +1,91 @@
+* Bootstrap follower: source, drain-current loop, drain sink and the fg bias path
+.subckt follower vdd vss fg bsout fd vbn vbp vbg
+
+* Every PMOS here runs from a filtered copy of vbp. Unfiltered, the 112-unit source and the
+* 105-unit sink carry about a hundred times the noise of the bias diode straight into bsout.
+* vbn is not used. The NMOS side is referenced locally so that it can be degenerated.
+
+* filtered vbp
+xrpgate vbp pgate vss rhigh w=0.5u l=50u b=13      ; 2.3 MOhm, 1.2 nA of gate leakage drops 2.4 mV
+xcpgate pgate vdd cap_cmim w=81.6u l=81.6u         ; 10 pF, corner 7 kHz
+
+* source into bsout
+xmsource bsout pgate vdd vdd sg13_lv_pmos w=896u l=1u ng=112   ; 112 units, 1.08 mA = follower + shunt, gm/ID 10 (pmos_L1)
+
+* shunt
+xmshunt bsout shuntgate vss vss sg13_lv_nmos w=8u l=2u ng=2    ; 0.10 mA, gm 0.52 mS, kept low so the loop crosses below 6 MHz with Cd 330 pF
+
+* folding device and its load
+* The follower drain fd goes into the source of a common-gate NMOS, so fd stays quiet and
+* the swing that drives the shunt appears at shuntgate instead. With the shunt gate on fd,
+* the swing coupled through the follower's 1.5 pF Cgd into fg and doubled the follower noise.
+xmfold shuntgate casgate fd vss sg13_lv_nmos w=24u l=0.5u ng=4  ; 15 uA, gm/ID 24 (nmos_L0.5 gives 23), 1/gm = 2.8 kOhm at fd
+xrload vdd loadsource vss rhigh w=1u l=3.3u                     ; 5 kOhm, 75 mV, damps the load's noise
+xmloadtop shuntgate pgate loadsource vdd sg13_lv_pmos w=40u l=1u ng=5   ; 5 units degenerated to 15 uA
+
+* drain sink
+xmsink fd sinkgate sinksource vss sg13_lv_nmos w=420u l=1u ng=105       ; 105 units, 0.99 mA, gm/ID 13.6 (nmos_L1 13.3)
+xrsink0 sinksource vss vss rhigh w=1u l=2u    ; 21 x 3.1 kOhm = 148 Ohm, 0.15 V, sink and resistors 8% of the noise power at 1 MHz
+xrsink1 sinksource vss vss rhigh w=1u l=2u
+xrsink2 sinksource vss vss rhigh w=1u l=2u
+xrsink3 sinksource vss vss rhigh w=1u l=2u
+xrsink4 sinksource vss vss rhigh w=1u l=2u
+xrsink5 sinksource vss vss rhigh w=1u l=2u
+xrsink6 sinksource vss vss rhigh w=1u l=2u
+xrsink7 sinksource vss vss rhigh w=1u l=2u
+xrsink8 sinksource vss vss rhigh w=1u l=2u
+xrsink9 sinksource vss vss rhigh w=1u l=2u
+xrsink10 sinksource vss vss rhigh w=1u l=2u
+xrsink11 sinksource vss vss rhigh w=1u l=2u
+xrsink12 sinksource vss vss rhigh w=1u l=2u
+xrsink13 sinksource vss vss rhigh w=1u l=2u
+xrsink14 sinksource vss vss rhigh w=1u l=2u
+xrsink15 sinksource vss vss rhigh w=1u l=2u
+xrsink16 sinksource vss vss rhigh w=1u l=2u
+xrsink17 sinksource vss vss rhigh w=1u l=2u
+xrsink18 sinksource vss vss rhigh w=1u l=2u
+xrsink19 sinksource vss vss rhigh w=1u l=2u
+xrsink20 sinksource vss vss rhigh w=1u l=2u
+
+* sink reference
+xmrefsource refgate pgate vdd vdd sg13_lv_pmos w=40u l=1u ng=5   ; 5 units, 49 uA
+xmref refgate refgate refsource vss sg13_lv_nmos w=20u l=1u ng=5  ; 1:21 to the sink
+xrref refsource vss vss rhigh w=1u l=2u                           ; one of the sink's resistors
+
+* sink gate filter
+* Triode PMOS instead of rhigh to save area. About 13 MOhm at tt, so the 0.2 nA (tt) to 3 nA
+* (fast_hot) of sink gate leakage costs 3 to 20 mV of gate voltage.
+xmfilter1 refgate vss filter1 vdd sg13_lv_pmos w=0.15u l=10u ng=1
+xmfilter2 filter1 vss sinkgate vdd sg13_lv_pmos w=0.15u l=10u ng=1
+xcfilter1 sinkgate vss cap_cmim w=81.6u l=81.6u    ; 2 x 10 pF, corner about 600 Hz
+xcfilter2 sinkgate vss cap_cmim w=81.6u l=81.6u
+
+* folding gate
+xmcasfeed casraw pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=1        ; one unit
+xmcasbias casraw casraw casbottom vss sg13_lv_nmos w=6u l=0.5u ng=1 ; folding device density, puts fd one unit Vgs (0.35 V) above vss
+xmcasunit casbottom casbottom vss vss sg13_lv_nmos w=4u l=1u ng=1
+
+* folding gate filter
+* fd follows casgate and reaches fg through Cgd, so casgate is filtered like the sink gate.
+xmcasfilter1 casraw vss casfilter1 vdd sg13_lv_pmos w=0.15u l=10u ng=1
+xmcasfilter2 casfilter1 vss casfilter2 vdd sg13_lv_pmos w=0.15u l=10u ng=1
+xmcasfilter3 casfilter2 vss casfilter3 vdd sg13_lv_pmos w=0.15u l=10u ng=1
+xmcasfilter4 casfilter3 vss casgate vdd sg13_lv_pmos w=0.15u l=10u ng=1
+xccasgate casgate vss cap_cmim w=81.6u l=81.6u    ; 10 pF
+
+* loop compensation
+xrzero shuntgate shuntzero vss rhigh w=1u l=1.5u  ; 2.4 kOhm, zero near 12 MHz
+xczero shuntzero vss cap_cmim w=60u l=60u         ; 5.4 pF, PM 49 deg at fast_hot with Cd 330 pF
+
+* fg bias path
+* The follower gate leaks about 1 nA out of fg (0.3 nA slow_cold, 3 nA fast_hot). This diode
+* carries it to vbg 0.07 to 0.24 V below fg, so its small-signal resistance is nUT/Ig, about
+* 35 MOhm at tt. It conducts hard whenever fg sits above that, which settles fg within 5 ms
+* of power-up at every corner. Its noise is the shot noise of Ig.
+xmbias bgfilt bgfilt fg fg sg13_lv_pmos w=2u l=0.5u ng=1
+
+* vbg filter, 4.7 MOhm and 10 pF (3.4 kHz)
+* It carries only the follower's gate current, so the drop is 1 to 14 mV over corners.
+xrbg vbg bgfilt vss rhigh w=0.5u l=50u b=31
+xcbg bgfilt vss cap_cmim w=81.6u l=81.6u
+.ends
