@@ -15,9 +15,11 @@ channel: benches/csi_pulse.spice
 		$(SIGNOFF) sim signoff/channel.toml $$bench --corner $(CORNER) || exit 1; \
 	done
 
+# gm/ID tables, the follower's operating points, and the follower and Cc choice
 sizing:
 	$(PYTHON) sizing/gmid.py --out build/sizing
-	$(PYTHON) sizing/follower_noise.py
+	$(PYTHON) sizing/follower_sweep.py --out build/sizing
+	$(PYTHON) sizing/follower_noise.py --tables build/sizing
 
 benches/csi_pulse.spice: benches/csi_pulse.py
 	$(PYTHON) benches/csi_pulse.py

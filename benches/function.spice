@@ -10,11 +10,11 @@ op
 .endc
 .include dc_levels.spice
 .control
-tran 2n 5u 0 10n
+tran 1n 4u 0 2n
 wrdata function_cd.txt v(out)
 alterparam cdet=0
 reset
-tran 2n 5u 0 10n
+tran 1n 4u 0 2n
 wrdata function_cd0.txt v(out)
 .endc
 .end

@@ -13,7 +13,7 @@ op
 foreach charge 10f 20f 50f 100f 200f 300f 400f
   alterparam qin = $charge
   reset
-  tran 2n 5u 0 10n
+  tran 1n 4u 0 2n
   wrdata inl_{$charge}.txt v(out)
 end
 .endc

@@ -10,7 +10,7 @@
 
 xcore vdd 0 in fold_x rep fg bsout fd_x core
 xcsa vdd 0 in fold_y csa_out rep vgrf vbn vbp vcn vcp csa
-xfollower vdd 0 fg bsout fd_y vbn vbp vbg follower
+xfollower vdd 0 fg bsout fd_y vbp vbg follower
 xbias vdd 0 iref vbn vbp vcn vcp vbg bias
 xota vdd 0 rep inn out_x vbn ota
 xshaper vdd 0 csa_out rep vgrf inn out_y shaper

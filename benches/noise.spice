@@ -15,7 +15,7 @@ setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum
 setplot noise2
 print all > noise_totals.txt
-tran 2n 5u 0 10n
+tran 1n 4u 0 2n
 wrdata noise_pulse.txt v(out)
 .endc
 .end

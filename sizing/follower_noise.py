@@ -11,7 +11,7 @@ CDET = 270e-12
 CFG_WIRING = 0.15e-12      # pseudo-resistor, top-plate and wire load on fg
 FOLLOWER_GAIN = 0.99
 FINGER_UM = 10.0
-DEFAULT_TABLES = "/work/runs/follower/char"
+DEFAULT_TABLES = "build/sizing"
 
 # allowed design space
 CURRENTS = [0.9e-3, 1.0e-3, 1.1e-3, 1.2e-3]
@@ -21,7 +21,7 @@ MAX_FINGERS = 400
 
 
 def load(folder, corner):
-    """Operating points of one 10 um PMOS finger, body at source, |Vds| = 0.25 V."""
+    """Operating points of one 10 um PMOS finger, body at source, |Vds| = 0.25 V (sizing/follower_sweep.py)."""
     path = pathlib.Path(folder) / f"pmos_{corner}.csv"
     return np.genfromtxt(path, delimiter=",", names=True)
 

@@ -9,7 +9,7 @@
 .subckt channel vdd vss iref in bsout out
 xcore vdd vss in fold rep fg bsout fd core
 xcsa vdd vss in fold csa_out rep vgrf vbn vbp vcn vcp csa
-xfollower vdd vss fg bsout fd vbn vbp vbg follower
+xfollower vdd vss fg bsout fd vbp vbg follower
 xbias vdd vss iref vbn vbp vcn vcp vbg bias
 xota vdd vss rep inn out vbn ota
 xshaper vdd vss csa_out rep vgrf inn out shaper

@@ -1,9 +1,9 @@
 * Bootstrap follower: source, drain-current loop, drain sink and the fg bias path
-.subckt follower vdd vss fg bsout fd vbn vbp vbg
+.subckt follower vdd vss fg bsout fd vbp vbg
 
 * Every PMOS here runs from a filtered copy of vbp. Unfiltered, the 112-unit source and the
 * 105-unit sink carry about a hundred times the noise of the bias diode straight into bsout.
-* vbn is not used. The NMOS side is referenced locally so that it can be degenerated.
+* The NMOS side is referenced locally so that it can be degenerated.
 
 * filtered vbp
 xrpgate vbp pgate vss rhigh w=0.5u l=50u b=13      ; 2.3 MOhm, 1.2 nA of gate leakage drops 2.4 mV

@@ -1,0 +1,43 @@
+import pathlib
+
+import pytest
+
+from model import noise_share
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def test_parts_are_not_counted_twice():
+    total, devices = noise_share.read_totals(CASES / "noise_totals.txt")
+    assert total == pytest.approx(5e-4)
+    assert set(devices) == {"n.xdut.xcore.xmfol.nsg13_lv_pmos", "n.xdut.xfollower.xrpgate.nr1",
+                            "n.xdut.xcore.xmin.nsg13_lv_pmos", "n.xdut.xcsa.xmsink.nsg13_lv_nmos"}
+
+
+def test_share_adds_powers():
+    total, devices = noise_share.read_totals(CASES / "noise_totals.txt")
+    # (3^2 + 1^2) / 5^2 = 40 %, not (3 + 1) / 5 = 80 %
+    assert noise_share.share(total, devices, ["n.xdut.xcore.xmfol", "n.xdut.xfollower."]) == pytest.approx(40)
+
+
+@pytest.mark.parametrize("prefixes, expected", [(["n.xdut.xcore.xmin"], 16), (["n.xdut.xcsa.xmsink"], 36)])
+def test_unequal_devices_each_way(prefixes, expected):
+    total, devices = noise_share.read_totals(CASES / "noise_totals.txt")
+    assert noise_share.share(total, devices, prefixes) == pytest.approx(expected)
+
+
+def test_command(capsys):
+    assert noise_share.main([str(CASES / "noise_totals.txt"), "--group",
+                             "follower_share_pct=n.xdut.xcore.xmfol,n.xdut.xfollower."]) == 0
+    assert capsys.readouterr().out.strip() == "follower_share_pct = 40"
+
+
+def test_unknown_group_fails(capsys):
+    assert noise_share.main([str(CASES / "noise_totals.txt"), "--group", "x=n.xdut.xnothing"]) == 1
+    assert "no device" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name", ["noise_totals_garbled.txt", "missing_totals.txt", "short_spectrum.txt"])
+def test_bad_file_fails(name, capsys):
+    assert noise_share.main([str(CASES / name), "--group", "x=n.xdut.xcore"]) == 1
+    assert "noise_share:" in capsys.readouterr().err
