@@ -28,6 +28,10 @@ XCload loadgate vdd cap_cmim w=81.6u l=81.6u
 * Holds the Cd = 0 crossover near 75 MHz, a third of the folding pole.
 XCl csa_out vss cap_cmim w=25.8u l=25.8u
 
+* wire loads
+XCwout csa_out vss cparasitic c=150f
+XCwsink sinkgate vss cparasitic c=50f
+
 * feedback, Cf 2.0 pF
 XCf in csa_out cap_cmim w=36.5u l=36.5u
 
