@@ -47,7 +47,7 @@ Local loop gain of only 6
    now has a diode at 100 times the density of the ``fg`` diode, run at about 100 times the gate current.
 
 Follower loop at 42.6 degrees at fast_hot with 330 pF
-   The compensation capacitor went from 3.75 to 5.4 pF, which gives 50.8 degrees.
+   The compensation capacitor went from 3.75 to 5.4 pF, which gives 50.9 degrees.
 
 Filters that dropped too much
    A pseudo-resistor on the folding gate dropped 0.3 V at slow_cold, and 3 nA of sink-gate leakage through 40 MOhm

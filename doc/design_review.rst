@@ -49,8 +49,8 @@ Findings on the plan
      - serious
      - Input gm 20 mS at 1 mA and a follower whose local-loop boost stays below about 5 MHz with 330 pF, so the CSA
        crosses over near 50 MHz, far above the pair.
-     - ``csa_loop`` prints the margin at Cd 0, 30, 100, 330 pF and 1 nF: 72.6, 76.3, 83.7, 88.1 and 89.5 degrees at
-       tt, never under 72 degrees at any corner. ``rise`` at slow_hot gives 32.7 ns with 20% overshoot, which is
+     - ``csa_loop`` prints the margin at Cd 0, 30, 100, 330 pF and 1 nF: 72.8, 76.4, 84.1, 88.8 and 90.3 degrees at
+       tt, never under 72 degrees at any corner. ``rise`` at slow_hot gives 32.9 ns with 20% overshoot, which is
        over the plan's 10% budget (see the design notes).
    * - R5
      - At power-up Cc lifts ``fg`` 0.2 to 0.46 V above ``vbg``, and a symmetric pseudo-resistor of several GOhm
@@ -58,8 +58,8 @@ Findings on the plan
      - serious
      - ``fg`` is biased by a diode-connected PMOS that carries the follower's gate current to ``vbg``. It conducts
        hard whenever ``fg`` is high. The bench holds the far node at the DC level of ``bsout``.
-     - ``startup`` ramps vdd from 0 V in 10 us and compares the peak 20 ms later with the settled one: 0.99998 to
-       1.0009 over the four corners.
+     - ``startup`` ramps vdd from 0 V in 10 us and compares the peak 20 ms later with the settled one: 0.99995 to
+       1.0002 over the four corners.
    * - R6
      - A failed operating point silently becomes a 10 us transient, and AC and noise runs can pass on a wrong bias.
      - minor
@@ -117,5 +117,5 @@ Second set of cases
      - serious
      - Input gm is 20 mS against 23 mS in the follower, and the follower's shunt is kept small (0.52 mS) so the local
        loop crosses over at 5 MHz with 330 pF.
-     - ``csa_loop`` at 330 pF: 87.7 to 94.6 degrees over corners. ``follower_loop`` at 330 pF: 50.8 degrees at
+     - ``csa_loop`` at 330 pF: 88.4 to 95.2 degrees over corners. ``follower_loop`` at 330 pF: 50.9 degrees at
        fast_hot.

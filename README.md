@@ -44,14 +44,14 @@ specification is not built yet.
 | Gain retention at 270 pF | at least 0.92 (stretch 0.97) | 0.958 | 0.960 | 0.954 | 0.935 |
 | ENC at 270 pF (e- rms) | at most 6000 (stretch 4000) | 4337 | 3569 | 4463 | 5691 |
 | Peaking time (us) | | 0.98 | 1.46 | 1.25 | 0.67 |
-| CSA rise time, 10 to 90% (ns) | at most 80 | 27.7 | 26.1 | 32.7 | 29.0 |
-| CSA phase margin, Cd 0 / 330 pF (deg) | at least 45 | 72.6 / 88.1 | 72.3 / 87.7 | 73.2 / 89.0 | 75.4 / 94.6 |
-| Follower loop phase margin, Cd 0 / 330 pF (deg) | at least 45 | 111.9 / 58.7 | 119.8 / 67.0 | 111.5 / 63.2 | 99.6 / 50.8 |
+| CSA rise time, 10 to 90% (ns) | at most 80 | 27.8 | 26.3 | 32.9 | 29.1 |
+| CSA phase margin, Cd 0 / 330 pF (deg) | at least 45 | 72.8 / 88.8 | 72.5 / 88.4 | 73.4 / 89.6 | 75.6 / 95.2 |
+| Follower loop phase margin, Cd 0 / 330 pF (deg) | at least 45 | 111.8 / 58.8 | 119.7 / 67.0 | 111.5 / 63.2 | 99.6 / 50.9 |
 | Shaper loop phase margin (deg) | at least 45 | 82.9 | 80.0 | 86.0 | 90.5 |
 | Shaper INL, 10 to 400 fC (% of full scale) | at most 1 | 0.27 | 0.56 | 0.24 | 0.05 |
 | INL with mismatch, 6 samples (%) | at most 1 | | 0.50 to 0.56 | | |
 | Supply current (mA) | at most 4.2 | 2.41 | | | |
-| Start-up, peak 20 ms after the ramp over settled | 0.97 to 1.03 | 1.0009 | 1.0003 | 0.99998 | 1.0000 |
+| Start-up, peak 20 ms after the ramp over settled | 0.97 to 1.03 | 0.99999 | 1.0002 | 0.99995 | 1.0000 |
 
 Gain at `out` is 0.62 mV/fC at tt (250 mV for 400 fC). The stretch rows for retention and ENC are missed, and the
 model agreement row is open until the model exists. `signoff/pending` lists every open item.
