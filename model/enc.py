@@ -2,13 +2,12 @@
 """Equivalent noise charge from an ngspice output-noise spectrum and the channel's gain for one electron."""
 import argparse
 import math
-import pathlib
 import sys
 
 import numpy as np
 
 from model.measure import pulse_peak
-from model.waveform import WaveformError, read
+from model.waveform import WaveformError, read, read_table
 
 ELECTRON = 1.602176634e-19
 
@@ -19,27 +18,9 @@ class EncError(Exception):
 
 def read_spectrum(path):
     """Frequency (Hz) and output noise density (V/sqrt(Hz)) from ngspice's wrdata: frequency, value pairs."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise EncError(f"noise spectrum {path} does not exist")
-    rows = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise EncError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]!r}") from None
-        if len(values) < 2:
-            raise EncError(f"{path}:{number}: needs a frequency and a density")
-        rows.append(values[:2])
-    if len(rows) < 10:
-        raise EncError(f"{path}: {len(rows)} points, too few to integrate")
-    frequency, density = np.array(rows).T
-    if not np.all(np.isfinite(density)) or np.any(density < 0):
-        raise EncError(f"{path}: density has negative or non-finite values")
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise EncError(f"{path}: frequencies are not positive and rising")
+    frequency, density = read_table(path, 2, EncError)[:, :2].T
+    if np.any(density < 0) or frequency[0] <= 0:
+        raise EncError(f"{path}: negative density or frequency")
     return frequency, density
 
 

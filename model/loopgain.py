@@ -13,28 +13,19 @@ import sys
 
 import numpy as np
 
+from model.waveform import read_table
+
 
 class LoopError(Exception):
     pass
 
 
 def read_run(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise LoopError(f"AC run {path} does not exist")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise LoopError(f"{path}: not a table of numbers ({error})") from None
-    if data.shape[1] != 9 or len(data) < 10:
-        raise LoopError(f"{path}: needs at least 10 rows of frequency with v(x), v(y), i(vprobe) (9 columns)")
-    if not np.all(np.isfinite(data)):
-        raise LoopError(f"{path}: holds non-finite values")
-    frequency = data[:, 0]
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise LoopError(f"{path}: frequencies are not positive and rising")
+    data = read_table(path, 9, LoopError)
+    if data.shape[1] != 9 or data[0, 0] <= 0:
+        raise LoopError(f"{path}: needs frequency with v(x), v(y), i(vprobe) (9 columns), from a positive frequency")
     vx, vy, current = (data[:, column] + 1j * data[:, column + 1] for column in (1, 4, 7))
-    return frequency, vx, vy, current
+    return data[:, 0], vx, vy, current
 
 
 def loop_gain(voltage_run, current_run):

@@ -1,12 +1,9 @@
 #!/usr/bin/env python3
 """Operating points of one 10 um sg13_lv_pmos finger as the follower sees it: body at source, |Vds| = 0.25 V."""
 import argparse
-import os
-import pathlib
-import subprocess
 import sys
 
-from gmid import KIT, spiceinit
+from gmid import KIT, simulate, sweep_folder
 
 CORNERS = {"tt": ("mos_tt", 27), "fast_hot": ("mos_ff", 85), "slow_cold": ("mos_ss", -20)}
 LENGTHS_UM = [0.13, 0.2, 0.3, 0.5, 0.75, 1.0, 1.5, 2.0]
@@ -37,18 +34,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/sizing")
     args = parser.parse_args()
-    folder = pathlib.Path(args.out)
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()))
+    folder = sweep_folder(args.out)
     for corner in CORNERS:
-        name = f"follower_{corner}"
-        (folder / f"{name}.sp").write_text(deck(corner))
-        run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                             timeout=600)
-        rows = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("row ")]
-        if run.returncode or len(rows) != len(LENGTHS_UM) * len(VGS):
-            sys.exit(f"follower_sweep: ngspice failed at {corner}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+        printed = simulate(folder, f"follower_{corner}", deck(corner))
+        rows = [line.split()[1:] for line in printed.splitlines() if line.startswith("row ")]
+        if len(rows) != len(LENGTHS_UM) * len(VGS):
+            sys.exit(f"follower_sweep: {len(rows)} operating points at {corner}, not {len(LENGTHS_UM) * len(VGS)}")
         text = ",".join(["l", "vgs", *KEYS]) + "\n" + "\n".join(",".join(row) for row in rows) + "\n"
         (folder / f"pmos_{corner}.csv").write_text(text)
         print(f"pmos_{corner}.csv: {len(rows)} points")

@@ -20,10 +20,25 @@ COLUMNS = ["vgs", "id_a", "gm_id", "id_w_ua_um", "gm_gds", "ft_hz", "cgg_ff_um2"
            "white_nv_rthz", "gamma", "flicker_nv_um_10k"]
 
 
-def spiceinit(folder):
+def sweep_folder(path):
+    """The output folder, with a .spiceinit that loads the kit's OSDI models on one thread."""
+    folder = pathlib.Path(path)
+    folder.mkdir(parents=True, exist_ok=True)
     lines = ["set num_threads=1", "set ng_nomodcheck"]
     lines += [f"osdi {path}" for path in sorted((KIT / "osdi").glob("*.osdi"))]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def simulate(folder, name, text):
+    """Run one deck in batch mode and return what it printed; any failure ends the sweep."""
+    (folder / f"{name}.sp").write_text(text)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()))
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env, capture_output=True, text=True,
+                         timeout=600)
+    if run.returncode:
+        sys.exit(f"{name}: ngspice failed:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+    return run.stdout
 
 
 def deck(kind, length_um):
@@ -94,19 +109,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/sizing")
     args = parser.parse_args()
-    folder = pathlib.Path(args.out)
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()))
+    folder = sweep_folder(args.out)
     for kind in ("nmos", "pmos"):
         for length_um in LENGTHS_UM:
             name = f"{kind}_L{length_um:g}"
-            (folder / f"{name}.sp").write_text(deck(kind, length_um))
-            run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
-                                 capture_output=True, text=True, timeout=600)
-            if run.returncode:
-                sys.exit(f"gmid: ngspice failed on {name}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-            rows = table(kind, length_um, parse(run.stdout))
+            rows = table(kind, length_um, parse(simulate(folder, name, deck(kind, length_um))))
             np.savetxt(folder / f"{name}.csv", rows, delimiter=",", header=",".join(COLUMNS),
                        comments="", fmt="%.5g")
             print(f"{name}.csv: {len(rows)} points")
