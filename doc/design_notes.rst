@@ -89,8 +89,11 @@ ENC of 6709 e- at fast_hot
 
 CSA overshoot of 18 to 26% (open)
    The step at ``csa_out`` for a 5 ns charge overshoots by 22% at tt and 26% at fast_hot, and more with larger Cd
-   (37% at 1 nF), so it comes with the bootstrap's own settling. It is over the plan's 10% budget but inside the
-   rise-time row, and at slow_cold 400 fC still leaves the cascodes in saturation (INL 0.56%).
+   (37% at 1 nF). The charge source draws its current out of the far node, and the follower settles that node in
+   about 100 ns, so Cd couples the follower's response back into ``in``. A copy of the ``rise`` bench at tt with the
+   same charge injected from ground into the near node (run once, not kept) gave 8.2 ns with 0.5% overshoot. The
+   overshoot is over the plan's 10% budget but inside the rise-time row, and at slow_cold 400 fC still leaves the
+   cascodes in saturation (INL 0.56%). A faster or better damped follower loop is the lever.
 
 Noise shares add to more than 100%
    The follower, CSA, shaper and bias shares that ``noise`` prints add to 108 to 117% over corners, while the
