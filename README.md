@@ -58,9 +58,9 @@ model agreement row is open until the model exists. `signoff/pending` lists ever
 
 ## Tools and commands
 
-The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and
-matplotlib, and the sign-off command `signoff`. `signoff` is the project's sign-off. Only a run whose last line is
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest,
+and the sign-off command `signoff`. `signoff` is the project's sign-off. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
