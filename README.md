@@ -53,7 +53,8 @@ specification is not built yet.
 | Supply current (mA) | at most 4.2 | 2.41 | | | |
 | Start-up, peak 20 ms after the ramp over settled | 0.97 to 1.03 | 0.99999 | 1.0002 | 0.99995 | 1.0000 |
 
-Gain at `out` is 0.62 mV/fC at tt (250 mV for 400 fC). The stretch rows for retention and ENC are missed, and the
+ENC is the integrated output noise of `.noise` over the shaper peak for 100 fC in a 5 ns rectangle, both taken in
+the `noise` bench. Gain at `out` is 0.62 mV/fC at tt (250 mV for 400 fC). The stretch rows for retention and ENC are missed, and the
 model agreement row is open until the model exists. `signoff/pending` lists every open item.
 
 ## Tools and commands
