@@ -38,9 +38,8 @@ def read_totals(path):
             parts[match["name"]] = value
     if not total or not parts:
         raise ShareError(f"{path}: needs onoise_total and the devices' totals")
-    names = sorted(parts)
     devices = {name: value for name, value in parts.items()
-               if not any(name.startswith(other + "_") for other in names if other != name)}
+               if not any(name.startswith(other + "_") for other in parts if other != name)}
     return total, devices
 
 
