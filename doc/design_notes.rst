@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Each failure met while building the first complete channel, with its cause and what was done. Figures are from the
-schematic. Items marked open are not fixed yet.
+Each failure met while building the first complete channel, with its cause and what was done. All figures are from
+the schematic. Those under the three block headings come from each block's own first bench, which drove the block
+from bench parts and is not kept in the project. Those under the whole channel come from ``signoff sim`` or
+``signoff run`` of ``signoff/channel.toml``. Items marked open are not fixed yet.
 
 CSA and core input device
 -------------------------
