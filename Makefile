@@ -5,7 +5,7 @@ BENCHES = function noise rise csa_loop follower_loop shaper_loop inl supply star
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all channel sizing pulse unit test signoff clean
+.PHONY: all channel sizing crossings pulse unit test signoff clean
 
 all: channel
 
@@ -20,6 +20,11 @@ sizing:
 	$(PYTHON) sizing/gmid.py --out build/sizing
 	$(PYTHON) sizing/follower_sweep.py --out build/sizing
 	$(PYTHON) sizing/follower_noise.py --tables build/sizing
+
+# every bench at the crossings of the ranges that no locked corner holds, outside CI; table in build/crossings
+CROSSINGS = slow_hot_high_rc,slow_cold_high_vdd,fast_cold_low_vdd,fast_hot_high_rc,typical_cold_low_vdd,typical_cold_high_vdd,typical_hot_low_vdd,typical_hot_high_vdd
+crossings: benches/csi_pulse.spice
+	$(SIGNOFF) sim benches/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 benches/csi_pulse.spice: benches/csi_pulse.py
 	$(PYTHON) benches/csi_pulse.py

@@ -11,7 +11,7 @@ vout out_y out_x 0
 * the row's Cd first, then the other detector sizes
 .control
 set first = 1
-foreach case cd 30p 100p 1n
+foreach case cd 30p 100p 270p 1n
   if $first = 0
     alterparam cdet = $case
     reset

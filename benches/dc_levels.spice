@@ -6,4 +6,6 @@ let dc_fg = v(xdut.fg)
 let dc_bsout = v(bsout)
 let dc_out = v(out)
 print dc_in dc_csa_out dc_fg dc_bsout dc_out
+set top = xdut.
 .endc
+.include csa_margins.spice

@@ -8,4 +8,6 @@ let dc_fg = v(fg)
 let dc_bsout = v(bsout)
 let dc_out = v(out_y)
 print dc_in dc_csa_out dc_fg dc_bsout dc_out
+set top = ""
 .endc
+.include csa_margins.spice

@@ -55,10 +55,19 @@ def phase_margin(frequency, gain):
     return crossover, 180 + phase_at - 360 * round(phase[0] / 360)
 
 
+def gain_at(frequency, gain, at):
+    """Loop gain magnitude in dB at one frequency inside the sweep, interpolated on log axes."""
+    if not frequency[0] <= at <= frequency[-1]:
+        raise LoopError(f"{at:.4g} Hz lies outside the sweep")
+    return 20 * float(np.interp(math.log(at), np.log(frequency), np.log10(np.abs(gain))))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("pairs", nargs="+", help="FIGURE=NAME: print FIGURE from NAME_v.txt and NAME_i.txt")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--at", type=float, action="append", default=[], metavar="HZ",
+                        help="also print the loop gain at this frequency, as NAME_KHZkhz_db")
     args = parser.parse_args(argv)
     for pair in args.pairs:
         figure, _, name = pair.partition("=")
@@ -69,12 +78,15 @@ def main(argv=None):
             folder = pathlib.Path(args.dir)
             frequency, gain = loop_gain(read_run(folder / f"{name}_v.txt"), read_run(folder / f"{name}_i.txt"))
             crossover, margin = phase_margin(frequency, gain)
+            in_band = {at: gain_at(frequency, gain, at) for at in args.at}
         except LoopError as error:
             print(f"loopgain: {name}: {error}", file=sys.stderr)
             return 1
         print(f"{figure} = {margin:.4g}")
         print(f"{name}_dc_db = {20 * math.log10(abs(gain[0])):.4g}")
         print(f"{name}_ugf_mhz = {crossover / 1e6:.4g}")
+        for at, value in in_band.items():
+            print(f"{name}_{at / 1e3:g}khz_db = {value:.4g}")
     return 0
 
 

@@ -94,3 +94,21 @@ def test_garbled_run_fails(tmp_path, capsys):
     (tmp_path / "csa_i.txt").write_text("1 2 3\n")
     assert loopgain.main(["pm_deg=csa", "--dir", str(tmp_path)]) == 1
     assert "loopgain:" in capsys.readouterr().err
+
+
+def test_gain_at_a_frequency():
+    # 750 with a pole at 10 kHz: 750/sqrt(1 + 20^2) at 200 kHz, 31.5 dB, and 57.5 dB at 100 Hz.
+    frequency, gain = loopgain.loop_gain(*probe_runs(two_pole(1000, 1e4, 1e9), 5e3, 15e3))
+    assert loopgain.gain_at(frequency, gain, 2e5) == pytest.approx(20 * math.log10(750 / math.sqrt(401)), abs=0.05)
+    assert loopgain.gain_at(frequency, gain, 100) == pytest.approx(20 * math.log10(750), abs=0.05)
+    with pytest.raises(loopgain.LoopError):
+        loopgain.gain_at(frequency, gain, 1e11)
+
+
+def test_command_prints_gain_in_band(tmp_path, capsys):
+    voltage_run, current_run = probe_runs(two_pole(1000, 1e4, 7.5e6), 5e3, 15e3)
+    write_run(tmp_path / "csa_v.txt", voltage_run)
+    write_run(tmp_path / "csa_i.txt", current_run)
+    assert loopgain.main(["pm_deg=csa", "--at", "2e5", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert float(out.split("csa_200khz_db = ")[1].split()[0]) == pytest.approx(31.5, abs=0.2)
