@@ -5,7 +5,7 @@ BENCHES = function noise rise csa_loop follower_loop shaper_loop inl supply star
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all channel sizing pulse unit test signoff clean
+.PHONY: all channel sizing pulse layout layout-png unit test signoff clean
 
 all: channel
 
@@ -25,6 +25,13 @@ benches/csi_pulse.spice: benches/csi_pulse.py
 	$(PYTHON) benches/csi_pulse.py
 
 pulse: benches/csi_pulse.spice
+
+# the drawn core, and its picture for the documents
+layout:
+	$(PYTHON) layout/core.py --out build/gds/core.gds
+
+layout-png: layout
+	$${PYTHON_EXE:-$(PYTHON)} layout/plot.py build/gds/core.gds doc/core_layout.png
 
 unit:
 	$(PYTHON) -m pytest -q tests
