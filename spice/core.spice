@@ -10,14 +10,32 @@ XMin fold in vdd vdd sg13_lv_pmos w=2500u l=0.5u ng=250
 * One finger more than the 1:27 current ratio, because the replica sits at Vds = Vgs and the input
 * device at 1 V, and DIBL would otherwise put rep 4 mV below in.
 XMrep rep rep vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10
+* end dummies, one at each end of the five finger rows
 XMdin1 vdd vdd vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1
 XMdin2 vdd vdd vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1
+XMdin3 vdd vdd vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1
+XMdin4 vdd vdd vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1
+XMdin5 vdd vdd vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1
+XMdin6 vdd vdd vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1
+XMdin7 vdd vdd vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1
+XMdin8 vdd vdd vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1
+XMdin9 vdd vdd vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1
+XMdin10 vdd vdd vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1
 
 * bootstrap follower, own n-well
 * 0.97 mA, 0.24 uA/um, gm/ID 23.8, gm 23.2 mS, Cg 5.9 pF, Cgd 1.5 pF, Ig 0.94 nA at tt
 XMfol fd fg bsout bsout sg13_lv_pmos w=4000u l=0.3u ng=400
+* end dummies, one at each end of the five finger rows
 XMdfol1 bsout bsout bsout bsout sg13_lv_pmos w=10u l=0.3u ng=1
 XMdfol2 bsout bsout bsout bsout sg13_lv_pmos w=10u l=0.3u ng=1
+XMdfol3 bsout bsout bsout bsout sg13_lv_pmos w=10u l=0.3u ng=1
+XMdfol4 bsout bsout bsout bsout sg13_lv_pmos w=10u l=0.3u ng=1
+XMdfol5 bsout bsout bsout bsout sg13_lv_pmos w=10u l=0.3u ng=1
+XMdfol6 bsout bsout bsout bsout sg13_lv_pmos w=10u l=0.3u ng=1
+XMdfol7 bsout bsout bsout bsout sg13_lv_pmos w=10u l=0.3u ng=1
+XMdfol8 bsout bsout bsout bsout sg13_lv_pmos w=10u l=0.3u ng=1
+XMdfol9 bsout bsout bsout bsout sg13_lv_pmos w=10u l=0.3u ng=1
+XMdfol10 bsout bsout bsout bsout sg13_lv_pmos w=10u l=0.3u ng=1
 
 * coupling capacitor, 30 pF as four 7.5 pF plates
 * 30 pF rather than 20 pF: the gain from gate current on fg into the input falls from 12.8 to 8.7,
@@ -27,10 +45,5 @@ XCc2 fg in cap_cmim w=70.7u l=70.7u
 XCc3 fg in cap_cmim w=70.7u l=70.7u
 XCc4 fg in cap_cmim w=70.7u l=70.7u
 
-* wire loads
-XCwin in vss cparasitic c=200f
-XCwfg fg vss cparasitic c=100f
-XCwbs bsout vss cparasitic c=200f
-XCwfold fold vss cparasitic c=150f
-XCwfd fd vss cparasitic c=100f
+* vss is the substrate ring around both devices, so it has no device here
 .ends core
