@@ -52,7 +52,7 @@ PSD_OVER_TIE = 0.03  # pSD.c1
 NWELL_OVER_TIE = 0.24  # NW.e
 NWELL_TO_PTAP = 0.24  # NW.f
 MIM_IN_METAL5 = 0.6  # MIM.c
-MIM_SPACE = 1.0  # MIM.b
+MIM_SPACE = 1.0  # MIM.b asks 0.6
 VMIM_SIZE = 0.42
 VMIM_PITCH = 1.26
 VMIM_MARGIN = 0.49
@@ -359,6 +359,8 @@ def build():
         draw, x_mid, fol_ring[3] + RING_GAP + RING_W + margin, in_plans, in_nets, IN_L,
         {"vdd": 0.4, "fold": 0.4, "rep": 0.2})
     in_ring = substrate_ring(draw, x_mid - ring_half, in_well[1] - margin, x_mid + ring_half, in_well[3] + margin)
+    # Each well has its own ring, because one shared ring would leave less than the 1.8 um of p-well that NW.b1
+    # asks between wells on different nets. The rings are joined on Metal1 at both ends.
     for x in (in_ring[0], in_ring[2] - RING_W):
         draw.box(METALS[0], x, fol_ring[3] - RING_W, x + RING_W, in_ring[1] + RING_W)
     gate_strap = in_ring[2] + STRAP_SPACE
@@ -390,6 +392,7 @@ def build():
     mim_y = fol_ring[1] + MIM_IN_METAL5
     span = mim_block(draw, mim_x, mim_y)
     draw.vias(2, 4, gate_strap, in_ring[1], mim_x, in_ring[3])
+    # The fg feed on TopMetal1 crosses the MIM's edge onto the top plate, which the kit's deck accepts.
     feed = (mim_y + 1.0, mim_y + 1.0 + FEED_H)
     draw.vias(2, 5, gate_strap, feed[0], gate_strap + STRAP_W, feed[1])
     draw.box(METALS[5], gate_strap, feed[0], mim_x + 4.0, feed[1])
