@@ -5,12 +5,12 @@ BENCHES = function noise rise csa_loop follower_loop shaper_loop inl supply star
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all channel sizing crossings pulse unit test signoff clean
+.PHONY: all channel sizing crossings pulse layout layout-png unit test signoff clean
 
 all: channel
 
 # the whole channel at one corner, every bench, results printed
-channel: benches/csi_pulse.spice
+channel: benches/csi_pulse.spice layout
 	@for bench in $(BENCHES); do \
 		$(SIGNOFF) sim signoff/channel.toml $$bench --corner $(CORNER) || exit 1; \
 	done
@@ -23,7 +23,7 @@ sizing:
 
 # every bench at the crossings of the ranges that no locked corner holds, outside CI; table in build/crossings
 CROSSINGS = slow_hot_high_rc,slow_cold_high_vdd,fast_cold_low_vdd,fast_hot_high_rc,typical_cold_low_vdd,typical_cold_high_vdd,typical_hot_low_vdd,typical_hot_high_vdd
-crossings: benches/csi_pulse.spice
+crossings: benches/csi_pulse.spice layout
 	$(SIGNOFF) sim benches/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 benches/csi_pulse.spice: benches/csi_pulse.py
@@ -31,10 +31,17 @@ benches/csi_pulse.spice: benches/csi_pulse.py
 
 pulse: benches/csi_pulse.spice
 
+# the drawn core, and its picture for the documents
+layout:
+	$(PYTHON) layout/core.py --out build/gds/core.gds
+
+layout-png: layout
+	$${PYTHON_EXE:-$(PYTHON)} layout/plot.py build/gds/core.gds doc/core_layout.png
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: benches/csi_pulse.spice
+signoff: benches/csi_pulse.spice layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
