@@ -1,7 +1,9 @@
 * The channel's own wiring, block by block, with fold, fd and the OTA output each split into a driving side
 * (node_x) and a driven side (node_y). A loop bench joins two of them with 0 V and probes the third.
+* The booster output is split the same way and joined here by vboost, which booster_loop uses as its probe.
 .include ../spice/core.spice
 .include ../spice/csa.spice
+.include ../spice/booster.spice
 .include ../spice/follower.spice
 .include ../spice/bias.spice
 .include ../spice/ota.spice
@@ -9,7 +11,9 @@
 .include detector.spice
 
 xcore vdd 0 in fold_x rep fg bsout fd_x core
-xcsa vdd 0 in fold_y csa_out rep vgrf vbn vbp vcn vcp csa
+xcsa vdd 0 in fold_y csa_out rep vgrf vbn vcn vcp repc boost_y csa
+xbooster vdd 0 fold_y repc boost_x vbn vbp vcn booster
+vboost boost_y boost_x dc 0 ac 0
 xfollower vdd 0 fg bsout fd_y vbp vbg follower
 xbias vdd 0 iref vbn vbp vcn vcp vbg bias
 xota vdd 0 rep inn out_x vbn ota

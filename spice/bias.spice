@@ -12,14 +12,18 @@ xmpref vbp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=1       ; unit, 10 uA, Vsg 0.52
 xmpfeed pfeed vbn vss vss sg13_lv_nmos w=4u l=1u ng=1
 xmpfeedc vbp iref pfeed vss sg13_lv_nmos w=20u l=0.5u ng=2
 
-* NMOS cascode gate
+* NMOS cascode gate, self-cascode replica
+* The triode device's Vds is the fold level. It tracks the sink's Vdsat over process and temperature
+* and keeps the sink 54 to 74 mV above its vdss, with fold at 0.19 to 0.25 V.
 xmcnfeed cnref vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=1
-xmcn cnref cnref cnsource vss sg13_lv_nmos w=4u l=0.5u ng=1  ; the cascode's density and L
-xrcn cnsource vss vss rhigh w=1u l=13u                     ; 19 kOhm, 0.2 V at tt (0.15 to 0.26 V over corners)
+xmcn cnref cnref cnsource vss sg13_lv_nmos w=4.3u l=0.5u ng=1   ; 2.3 uA/um, the density of the replica cascode on rep
+xmcntriode cnsource cnref vss vss sg13_lv_nmos w=0.75u l=1u ng=1 ; the sink's L, W sets fold
 
-* PMOS cascode gate
-xrcp vdd cpsource vss rhigh w=1u l=13u                     ; 19 kOhm, 0.2 V at tt
-xmcp cpref cpref cpsource vdd sg13_lv_pmos w=8u l=0.5u ng=1   ; the cascode's density and L
+* PMOS cascode gate, self-cascode replica
+* The triode device's Vsd is the load's Vsd: 0.13 V at slow_cold to 0.16 V at the hot corners,
+* 15 to 29 mV over the load's vdss, which leaves the PMOS cascode at least 16 mV at fast_hot.
+xmcptriode cpsource cpref vdd vdd sg13_lv_pmos w=7.5u l=1u ng=1   ; the load's L, W sets its Vsd
+xmcp cpref cpref cpsource vdd sg13_lv_pmos w=48u l=0.5u ng=6      ; 0.21 uA/um, 1:10 of the cascode
 xmcpfeed cpfeed vbn vss vss sg13_lv_nmos w=4u l=1u ng=1
 xmcpfeedc cpref iref cpfeed vss sg13_lv_nmos w=20u l=0.5u ng=2
 

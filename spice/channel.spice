@@ -1,6 +1,7 @@
 * Bootstrapped APD readout channel
 .include core.spice
 .include csa.spice
+.include booster.spice
 .include follower.spice
 .include bias.spice
 .include ota.spice
@@ -8,7 +9,8 @@
 
 .subckt channel vdd vss iref in bsout out
 xcore vdd vss in fold rep fg bsout fd core
-xcsa vdd vss in fold csa_out rep vgrf vbn vbp vcn vcp csa
+xcsa vdd vss in fold csa_out rep vgrf vbn vcn vcp repc boost csa
+xbooster vdd vss fold repc boost vbn vbp vcn booster
 xfollower vdd vss fg bsout fd vbp vbg follower
 xbias vdd vss iref vbn vbp vcn vcp vbg bias
 xota vdd vss rep inn out vbn ota
