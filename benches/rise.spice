@@ -1,4 +1,4 @@
-rise: CSA output for 100 fC in a 5 ns rectangle
+rise: CSA output for 100 fC in a 5 ns rectangle, at Cd and at 0 pF
 .param cdet=270p qin=100f
 .include channel_bench.spice
 vdd vdd 0 {vdd}
@@ -12,5 +12,11 @@ op
 .control
 tran 0.2n 2u 0 1n
 wrdata rise_csa.txt v(xdut.csa_out)
+
+* the booster's doublet shows in the settling without the detector
+alterparam cdet=0
+reset
+tran 0.2n 2u 0 1n
+wrdata rise_csa_cd0.txt v(xdut.csa_out)
 .endc
 .end

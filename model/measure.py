@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Pulse figures from the transient waveforms that the benches write: shaper peak, CSA rise time, INL."""
+"""Pulse figures from the transient waveforms that the benches write: shaper peak, CSA rise and settling, INL."""
 import argparse
 import math
 import os
@@ -32,11 +32,12 @@ def crossing(time, value, level, start):
     return t[k - 1] + (level - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1])
 
 
-def rise(time, value, start, polarity=-1, tau_window=(300e-9, 600e-9)):
-    """10-90% rise of a step of the given polarity, and its overshoot over the settled level.
+def rise(time, value, start, polarity=-1, tau_window=(300e-9, 600e-9), tolerance=0.01):
+    """10-90% rise of a step of the given polarity, its overshoot over the settled level, its height, and the time
+    after `start` from which it stays within `tolerance` of the step around the settled level.
 
     The settled level decays with the feedback time constant, so it is fitted on two later points and extrapolated
-    back to the time of the extreme."""
+    back over the step."""
     if time[0] >= start:
         raise WaveformError("the waveform does not cover the baseline")
     swing = polarity * (value - np.interp(start, time, value))
@@ -49,7 +50,19 @@ def rise(time, value, start, polarity=-1, tau_window=(300e-9, 600e-9)):
     step = late[0] * math.exp(tau_window[0] / tau)
     t10 = crossing(time, swing, 0.1 * step, start)
     t90 = crossing(time, swing, 0.9 * step, start)
-    return t90 - t10, 100 * (peak / settled - 1), step
+    return t90 - t10, 100 * (peak / settled - 1), step, settling(time, swing, start, step, tau, tolerance)
+
+
+def settling(time, swing, start, step, tau, tolerance):
+    """Time after `start` of the last exit from the band of +-tolerance*step around step*exp(-(t - start)/tau)."""
+    inside = (time >= start) & (time <= start + 10 * tau)
+    t = time[inside]
+    error = np.abs(swing[inside] - step * np.exp(-(t - start) / tau)) - tolerance * step
+    outside = np.nonzero(error > 0)[0]
+    if not len(outside) or outside[-1] == len(t) - 1:
+        raise WaveformError("the step does not settle inside the waveform")
+    k = outside[-1]
+    return t[k] + error[k] * (t[k + 1] - t[k]) / (error[k] - error[k + 1]) - start
 
 
 def inl(charges, peaks):
@@ -91,10 +104,11 @@ def main(argv=None):
                 print(f"{figure} = {peaks[numerator] / peaks[denominator]:.5g}")
         elif args.what == "rise":
             for figure, name in pairs:
-                rise_time, overshoot, step = rise(*read(folder / name), args.start)
+                rise_time, overshoot, step, settle = rise(*read(folder / name), args.start)
                 print(f"{figure} = {rise_time * 1e9:.4g}")
                 print(f"{figure}_overshoot_pct = {overshoot:.3g}")
                 print(f"{figure}_step_mv = {step * 1e3:.4g}")
+                print(f"{figure}_settle_ns = {settle * 1e9:.4g}")
         else:
             charges = [float(charge) for charge, _ in pairs]
             peaks = [pulse_peak(*read(folder / name), args.start)[0] for _, name in pairs]

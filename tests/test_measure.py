@@ -33,7 +33,7 @@ def test_peak_ignores_polarity_of_other_sign():
 
 
 def test_rise_time_of_first_order_step():
-    rise_time, overshoot, height = measure.rise(TIME, step(0.05, rise_tau=10e-9), START)
+    rise_time, overshoot, height, _ = measure.rise(TIME, step(0.05, rise_tau=10e-9), START)
     assert rise_time == pytest.approx(10e-9 * math.log(9), rel=0.03)
     assert height == pytest.approx(0.05, rel=0.01)
     assert abs(overshoot) < 1
@@ -54,8 +54,49 @@ def test_overshoot_of_ringing_step():
     t = np.clip(TIME - START, 0, None)
     ring = 1 - np.exp(-t / 20e-9) * (np.cos(t / 20e-9) + np.sin(t / 20e-9))
     value = 0.6 - 0.05 * ring * np.exp(-t / 4e-6)
-    _, overshoot, _ = measure.rise(TIME, value, START)
+    _, overshoot, _, _ = measure.rise(TIME, value, START)
     assert overshoot == pytest.approx(100 * math.exp(-math.pi), abs=0.5)
+
+
+def test_settling_of_first_order_step():
+    settle = measure.rise(TIME, step(0.05, rise_tau=10e-9), START)[3]
+    assert settle == pytest.approx(math.log(100) / (1 / 10e-9 + 1 / 4e-6), rel=0.01)
+
+
+def test_settling_follows_the_tolerance():
+    fine = measure.rise(TIME, step(0.05, rise_tau=10e-9), START, tolerance=0.001)[3]
+    coarse = measure.rise(TIME, step(0.05, rise_tau=10e-9), START, tolerance=0.01)[3]
+    assert fine / coarse == pytest.approx(1.5, rel=0.02)
+
+
+def test_settling_of_a_slow_tail():
+    t = np.clip(TIME - START, 0, None)
+    value = 0.6 - 0.05 * (1 - 0.97 * np.exp(-t / 2e-9) - 0.03 * np.exp(-t / 50e-9)) * np.exp(-t / 4e-6)
+    settle = measure.rise(TIME, value, START)[3]
+    assert settle == pytest.approx(50e-9 * math.log(3) / (1 + 50e-9 / 4e-6), rel=0.02)
+
+
+def test_settling_of_a_step_still_moving_at_the_end_fails():
+    short = TIME < START + 700e-9
+    t = np.clip(TIME[short] - START, 0, None)
+    value = 0.6 - 0.05 * (1 - np.exp(-t / 10e-9)) * np.exp(-t / 4e-6) - 0.001 * np.sin(2 * np.pi * t / 30e-9)
+    with pytest.raises(WaveformError):
+        measure.rise(TIME[short], value, START)
+
+
+def test_command_rise_prints_settling(tmp_path, capsys):
+    write(tmp_path / "step.txt", TIME, step(0.05, rise_tau=10e-9))
+    assert measure.main(["rise", "rise_ns=step.txt", "--start", "1e-6", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "rise_ns_step_mv = 50\n" in out
+    assert "rise_ns_settle_ns = 45.9" in out
+
+
+def test_command_rise_of_missing_or_garbled_waveform_fails(tmp_path, capsys):
+    assert measure.main(["rise", "rise_ns=none.txt", "--start", "1e-6", "--dir", str(tmp_path)]) == 1
+    (tmp_path / "bad.txt").write_text("0 0.6\n1e-9 0.6\n2e-9 nan\n" * 5)
+    assert measure.main(["rise", "rise_ns=bad.txt", "--start", "1e-6", "--dir", str(tmp_path)]) == 1
+    assert capsys.readouterr().err.count("measure:") == 2
 
 
 def test_inl_of_straight_line_is_zero():
