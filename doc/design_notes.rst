@@ -107,3 +107,65 @@ Bench faults
    shell variable followed by ``.txt`` is read as one name (``{$charge}`` is needed). With a 1 us step the start-up
    waveform has no samples in the 100 ns before the pulse, so the baseline is now taken at the pulse start. The
    rise measurement first took the wrong sign for its peak, and its own test caught it.
+
+Booster and replica bias
+------------------------
+
+These come from ``signoff sim`` of the channel's benches at the five corners, on the schematic, while the
+booster was sized.
+
+Booster near 100 MHz without compensation
+   The booster's own loop kept only 17 to 22 degrees and pulled the CSA loop at Cd = 0 down to 30 degrees, with
+   its crossover pushed to 93 MHz. The 5 uA folding nodes and the mirror added about 60 degrees of lag there, and
+   the booster's phase near the CSA's crossover adds straight into the CSA loop. A 1.5 pF cap_cmim on ``boost``
+   puts the booster's crossover at 16 to 18 MHz, with 72 to 74 degrees in its loop and 63 to 65 degrees in the
+   CSA loop at Cd = 0.
+
+Too much compensation
+   With 0.2 pF on ``boost`` the booster had 42 to 48 degrees and the CSA 41. With 3 to 10 pF the CSA reached 68 to
+   71 degrees, but the in-band loop gain fell by up to 1.6 dB and the 1% settling of the step at Cd = 0 grew from
+   55 to 62 ns. We kept 1.5 pF.
+
+Booster noise on ``fold``
+   The first booster raised ENC at fast_hot by 61 e-, because ``fold`` follows the reference and ``repc`` carried
+   the noise of the replica sink and of ``vbn``. The reference is now filtered (4.7 MOhm, 10 pF), the pair is
+   64/0.5 um and the mirror 6/1 um. The booster alone is about 0.75% of the output noise power.
+
+Booster sinks at 12/2 um
+   Tried for lower 1/f noise, they sat 2 to 21 mV under their saturation voltage, with the folding nodes at
+   0.13 V at slow_cold. They went back to 6/1 um. A pair at L = 1 um gave no noise gain either, because the
+   booster's noise is mostly white.
+
+PMOS output branch with no room at fast_hot
+   Only 0.305 V lies between ``csa_out`` and vdd at fast_hot. The output branch now runs at 80 to 91 uA through
+   480 um devices at 0.18 uA/um, and the load takes its Vsd from a self-cascode replica. Each PMOS device keeps at
+   least 10 mV over its saturation voltage at the DC level, also in six mismatch samples at fast_hot (11.6 mV).
+
+INL at slow_cold from 0.56% to 0.66%
+   The CSA step itself is linear within 0.9% from 10 to 400 fC. The shaper's gain grows by about 5% over that
+   range (also at Cd = 0), and it shows more now that the CSA keeps more of the larger step. The row is still met.
+
+Latch of an ideal booster (scratch what-if, not a project bench)
+   An unbounded behavioural booster on the cascode gate, used only to size the gain needed, let the operating
+   point settle with ``fold`` at 1.02 V, the cascode off and ``csa_out`` at 17 mV. The transistor booster has no
+   such state: started from it or forced into it (3 mA into ``fold`` and 1 mA out of ``csa_out`` for 2 us) it
+   recovered at every corner within 9 to 55 us, because with the cascode off ``csa_out`` rises and turns the input
+   device off. ``startup`` covers the supply ramp at every corner.
+
+Core layout
+-----------
+
+Contacts merged where the tap rings cross
+   Where a tap bar crossed a ring column, their contacts overlapped and the deck read them as contact bars
+   (CntB.a, CntB.a1, CntB.b2, M1.c1, Cnt.b). The columns are drawn as segments between the bars.
+
+Metal1 gap on the tap columns
+   Each column's Metal1 stopped 0.12 um short of the bar's Metal1 (M1.b). One Metal1 line now runs from bar to bar.
+
+Replica off the common centroid
+   Five replica pairs among 130 pairs cannot be placed point-symmetric. The middle row takes the odd pair and the
+   other rows take theirs in twos, which leaves the two centroids 0.19 um apart.
+
+Two substrate rings
+   One ring around both n-wells left less than the 1.8 um of p-well that NW.b1 asks between wells on different
+   nets. Each well has its own ring, and the rings are joined on Metal1.
