@@ -32,12 +32,13 @@ xrcpfilter cpref vcp vss rhigh w=0.5u l=50u b=31
 xccpfilter vcp vdd cap_cmim w=81.6u l=81.6u
 
 * follower replica
-* bgtop is where bsout should sit: an NMOS Vgs plus 0.24 V, 0.61 V at fast_hot to 0.84 V at
-* slow_cold. A follower replica at the follower's density takes off its Vsg, and a diode at
-* 100 times the density of the fg path takes off that path's drop at its own leakage current.
+* bgtop is where bsout should sit: the shunt's Vgs plus a fixed 0.26 V. bsout has to clear the shunt
+* by 0.1 V at the hot corners and stay under vdd - 0.2 V at slow_cold, where vbg also needs 0.1 V.
+* A follower replica at the follower's density takes off its Vsg, and a diode at the fg diode's
+* density takes off that path's drop.
 xmbgfeed bgtop vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2          ; 2 units, 10 uA each way
-xrbgmargin bgtop bglevel vss rhigh w=1u l=16u                     ; 24 kOhm
-xmbglevel bglevel bglevel vss vss sg13_lv_nmos w=1u l=1u ng=1     ; 10 uA/um, Vgs 0.50 V
+xrbgmargin bgtop bglevel vss rppd w=1u l=50u b=1                  ; 26 kOhm
+xmbglevel bglevel bglevel vss vss sg13_lv_nmos w=1.2u l=2u ng=1   ; the shunt's L and density
 xmbgfollower bgtarget bgtarget bgtop bgtop sg13_lv_pmos w=40u l=0.3u ng=4   ; 1/100 of the follower, gm/ID 24
 xmbgsink bgtarget vbn vss vss sg13_lv_nmos w=4u l=1u ng=1
 xmbgdiode vbg vbg bgtarget bgtarget sg13_lv_pmos w=200u l=0.5u ng=20       ; 100 x the fg diode

@@ -48,17 +48,23 @@ xrsink19 sinksource vss vss rhigh w=1u l=2u
 xrsink20 sinksource vss vss rhigh w=1u l=2u
 
 * sink reference
-xmrefsource refgate pgate vdd vdd sg13_lv_pmos w=40u l=1u ng=5   ; 5 units, 49 uA
-xmref refgate refgate refsource vss sg13_lv_nmos w=20u l=1u ng=5  ; 1:21 to the sink
-xrref refsource vss vss rhigh w=1u l=2u                           ; one of the sink's resistors
+* The reference is cascoded from casgate at the folding device's density, so its drain sits at fd
+* and it sees the sink's own Vds. Without it the sink ran 4 to 11% under 21 times the reference over
+* corners, and the shunt, which carries the difference from the source, varied from 73 to 190 uA.
+xmrefsource refgate pgate vdd vdd sg13_lv_pmos w=40u l=1u ng=5    ; 5 units, 49 uA
+xmrefcas refgate casgate refdrain vss sg13_lv_nmos w=78u l=0.5u ng=13 ; 0.63 uA/um, the folding device's density
+xmref refdrain refgate refsource vss sg13_lv_nmos w=20u l=1u ng=5  ; 1:21 to the sink
+xrref refsource vss vss rhigh w=1u l=2u                            ; one of the sink's resistors
 
 * sink gate filter
-* Triode PMOS instead of rhigh to save area. About 13 MOhm at tt, so the 0.2 nA (tt) to 3 nA
-* (fast_hot) of sink gate leakage costs 3 to 20 mV of gate voltage.
-xmfilter1 refgate vss filter1 vdd sg13_lv_pmos w=0.15u l=10u ng=1
-xmfilter2 filter1 vss sinkgate vdd sg13_lv_pmos w=0.15u l=10u ng=1
-xcfilter1 sinkgate vss cap_cmim w=81.6u l=81.6u    ; 2 x 10 pF, corner about 600 Hz
+* The sink gate leaks up to 3 nA at fast_hot. Through the 13 MOhm of triode PMOS used before, that
+* cost 19 mV and put the sink 9% under its ratio. A 1 MOhm rhigh with 20 pF fixed the ratio but
+* gave 12% of the output noise at fast_hot, so the resistor is 3 MOhm and the capacitor 40 pF.
+xrfilter refgate sinkgate vss rhigh w=0.5u l=50u b=19   ; 3.0 MOhm, 2 MOhm and 6 mV at fast_hot
+xcfilter1 sinkgate vss cap_cmim w=81.6u l=81.6u         ; 4 x 10 pF, corner 1.3 kHz
 xcfilter2 sinkgate vss cap_cmim w=81.6u l=81.6u
+xcfilter3 sinkgate vss cap_cmim w=81.6u l=81.6u
+xcfilter4 sinkgate vss cap_cmim w=81.6u l=81.6u
 
 * folding gate
 xmcasfeed casraw pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=1        ; one unit
