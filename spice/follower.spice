@@ -10,7 +10,7 @@ xrpgate vbp pgate vss rhigh w=0.5u l=50u b=13      ; 2.3 MOhm, 1.2 nA of gate le
 xcpgate pgate vdd cap_cmim w=81.6u l=81.6u         ; 10 pF, corner 7 kHz
 
 * source into bsout
-xmsource bsout pgate vdd vdd sg13_lv_pmos w=896u l=1u ng=112   ; 112 units, 1.08 mA = follower + shunt, gm/ID 10 (pmos_L1)
+xmsource bsout pgate vdd vdd sg13_lv_pmos w=872u l=1u ng=109   ; 109 units, 1.05 mA = follower + shunt, gm/ID 10 (pmos_L1)
 
 * shunt
 xmshunt bsout shuntgate vss vss sg13_lv_nmos w=8u l=2u ng=2    ; 0.10 mA, gm 0.52 mS, kept low so the loop crosses below 6 MHz with Cd 330 pF
@@ -19,9 +19,13 @@ xmshunt bsout shuntgate vss vss sg13_lv_nmos w=8u l=2u ng=2    ; 0.10 mA, gm 0.5
 * The follower drain fd goes into the source of a common-gate NMOS, so fd stays quiet and
 * the swing that drives the shunt appears at shuntgate instead. With the shunt gate on fd,
 * the swing coupled through the follower's 1.5 pF Cgd into fg and doubled the follower noise.
-xmfold shuntgate casgate fd vss sg13_lv_nmos w=24u l=0.5u ng=4  ; 15 uA, gm/ID 24 (nmos_L0.5 gives 23), 1/gm = 2.8 kOhm at fd
-xrload vdd loadsource vss rhigh w=1u l=3.3u                     ; 5 kOhm, 75 mV, damps the load's noise
-xmloadtop shuntgate pgate loadsource vdd sg13_lv_pmos w=40u l=1u ng=5   ; 5 units degenerated to 15 uA
+* The follower's own gds loads fd beside the folding device, so only part of a change in the
+* follower current reaches shuntgate. At 15 uA a current injected at shuntgate reached the output
+* four times as strongly as the follower's own channel noise, and the load and folding device
+* gave 8% of the noise at fast_hot. At 45 uA the factor is 1.9.
+xmfold shuntgate casgate fd vss sg13_lv_nmos w=72u l=0.5u ng=12   ; 45 uA, gm/ID 24, 1/gm = 0.9 kOhm at fd
+xrload vdd loadsource vss rhigh w=3u l=3.3u                       ; 1.7 kOhm, 75 mV, damps the load's noise
+xmloadtop shuntgate pgate loadsource vdd sg13_lv_pmos w=120u l=1u ng=15   ; 15 units degenerated to 45 uA
 
 * drain sink
 xmsink fd sinkgate sinksource vss sg13_lv_nmos w=420u l=1u ng=105       ; 105 units, 0.99 mA, gm/ID 13.6 (nmos_L1 13.3)
