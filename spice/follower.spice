@@ -7,7 +7,8 @@
 
 * filtered vbp
 xrpgate vbp pgate vss rhigh w=0.5u l=50u b=13      ; 2.3 MOhm, 1.2 nA of gate leakage drops 2.4 mV
-xcpgate pgate vdd cap_cmim w=81.6u l=81.6u         ; 10 pF, corner 7 kHz
+xcpgate1 pgate vdd cap_cmim w=81.6u l=81.6u        ; 2 x 10 pF, corner 3.5 kHz
+xcpgate2 pgate vdd cap_cmim w=81.6u l=81.6u
 
 * source into bsout
 xmsource bsout pgate vdd vdd sg13_lv_pmos w=872u l=1u ng=109   ; 109 units, 1.05 mA = follower + shunt, gm/ID 10 (pmos_L1)
