@@ -1,7 +1,7 @@
 * Bootstrap follower: source, drain-current loop, drain sink and the fg bias path
 .subckt follower vdd vss fg bsout fd vbp vbg
 
-* Every PMOS here runs from a filtered copy of vbp. Unfiltered, the 112-unit source and the
+* Every PMOS here runs from a filtered copy of vbp. Unfiltered, the 109-unit source and the
 * 105-unit sink carry about a hundred times the noise of the bias diode straight into bsout.
 * The NMOS side is referenced locally so that it can be degenerated.
 
@@ -14,7 +14,7 @@ xcpgate2 pgate vdd cap_cmim w=81.6u l=81.6u
 xmsource bsout pgate vdd vdd sg13_lv_pmos w=872u l=1u ng=109   ; 109 units, 1.05 mA = follower + shunt, gm/ID 10 (pmos_L1)
 
 * shunt
-xmshunt bsout shuntgate vss vss sg13_lv_nmos w=8u l=2u ng=2    ; 0.10 mA, gm 0.52 mS, kept low so the loop crosses below 6 MHz with Cd 330 pF
+xmshunt bsout shuntgate vss vss sg13_lv_nmos w=8u l=2u ng=2    ; 66 uA (42 to 92 uA), gm 0.4 mS, kept low so the loop crosses near 6 MHz with Cd 330 pF
 
 * folding device and its load
 * The follower drain fd goes into the source of a common-gate NMOS, so fd stays quiet and
@@ -29,7 +29,7 @@ xrload vdd loadsource vss rhigh w=3u l=3.3u                       ; 1.7 kOhm, 75
 xmloadtop shuntgate pgate loadsource vdd sg13_lv_pmos w=120u l=1u ng=15   ; 15 units degenerated to 45 uA
 
 * drain sink
-xmsink fd sinkgate sinksource vss sg13_lv_nmos w=420u l=1u ng=105       ; 105 units, 0.99 mA, gm/ID 13.6 (nmos_L1 13.3)
+xmsink fd sinkgate sinksource vss sg13_lv_nmos w=420u l=1u ng=105       ; 105 units, 1.02 mA = follower + folding device, gm/ID 13.6 (nmos_L1 13.3)
 xrsink0 sinksource vss vss rhigh w=1u l=2u    ; 21 x 3.1 kOhm = 148 Ohm, 0.15 V, sink and resistors 8% of the noise power at 1 MHz
 xrsink1 sinksource vss vss rhigh w=1u l=2u
 xrsink2 sinksource vss vss rhigh w=1u l=2u
@@ -86,14 +86,17 @@ xccasgate casgate vss cap_cmim w=81.6u l=81.6u    ; 10 pF
 
 * loop compensation
 xrzero shuntgate shuntzero vss rhigh w=1u l=1.5u  ; 2.4 kOhm, zero near 12 MHz
-xczero shuntzero vss cap_cmim w=60u l=60u         ; 5.4 pF, PM 49 deg at fast_hot with Cd 330 pF
+xczero shuntzero vss cap_cmim w=60u l=60u         ; 5.4 pF, PM 64 deg at fast_hot with Cd 330 pF
 
 * fg bias path
 * The follower gate leaks about 1 nA out of fg (0.3 nA slow_cold, 3 nA fast_hot). This diode
 * carries it to vbg 0.07 to 0.24 V below fg, so its small-signal resistance is nUT/Ig, about
 * 35 MOhm at tt. It conducts hard whenever fg sits above that, which settles fg within 5 ms
-* of power-up at every corner. Its noise is the shot noise of Ig.
-xmbias bgfilt bgfilt fg fg sg13_lv_pmos w=2u l=0.5u ng=1
+* of power-up at every corner. Its noise density is 1.9 to 2.3 times 2qIg in the kit's model.
+* We keep one diode at this density on purpose. A wider diode, alone or in a stack, sits near
+* Vsd = 0 at fast_hot, where its own leakage makes far more noise than Ig does (25 times this
+* diode's density for 200/0.5 um), and a stack of narrow ones does not fit under fg at slow_cold.
+xmbias bgfilt bgfilt fg fg sg13_lv_pmos w=2u l=0.5u ng=1   ; 73 mV at 3 nA and 85 C, 0.24 V at 0.3 nA and -20 C
 
 * vbg filter, 4.7 MOhm and 10 pF (3.4 kHz)
 * It carries only the follower's gate current, so the drop is 1 to 14 mV over corners.
