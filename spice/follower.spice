@@ -29,28 +29,31 @@ xrload vdd loadsource vss rhigh w=3u l=3.3u                       ; 1.7 kOhm, 75
 xmloadtop shuntgate pgate loadsource vdd sg13_lv_pmos w=120u l=1u ng=15   ; 15 units degenerated to 45 uA
 
 * drain sink
+* The degeneration sets the sink's ratio to the reference, which has one of these resistors. At
+* 1/2 um their 3.5% mismatch gave the shunt current a sigma of 40 uA at slow_cold, enough to cut it
+* off, so each is drawn 4/8.6 um for the same 3 kOhm.
 xmsink fd sinkgate sinksource vss sg13_lv_nmos w=420u l=1u ng=105       ; 105 units, 1.02 mA = follower + folding device, gm/ID 13.6 (nmos_L1 13.3)
-xrsink0 sinksource vss vss rhigh w=1u l=2u    ; 21 x 3.1 kOhm = 148 Ohm, 0.15 V, sink and resistors 8% of the noise power at 1 MHz
-xrsink1 sinksource vss vss rhigh w=1u l=2u
-xrsink2 sinksource vss vss rhigh w=1u l=2u
-xrsink3 sinksource vss vss rhigh w=1u l=2u
-xrsink4 sinksource vss vss rhigh w=1u l=2u
-xrsink5 sinksource vss vss rhigh w=1u l=2u
-xrsink6 sinksource vss vss rhigh w=1u l=2u
-xrsink7 sinksource vss vss rhigh w=1u l=2u
-xrsink8 sinksource vss vss rhigh w=1u l=2u
-xrsink9 sinksource vss vss rhigh w=1u l=2u
-xrsink10 sinksource vss vss rhigh w=1u l=2u
-xrsink11 sinksource vss vss rhigh w=1u l=2u
-xrsink12 sinksource vss vss rhigh w=1u l=2u
-xrsink13 sinksource vss vss rhigh w=1u l=2u
-xrsink14 sinksource vss vss rhigh w=1u l=2u
-xrsink15 sinksource vss vss rhigh w=1u l=2u
-xrsink16 sinksource vss vss rhigh w=1u l=2u
-xrsink17 sinksource vss vss rhigh w=1u l=2u
-xrsink18 sinksource vss vss rhigh w=1u l=2u
-xrsink19 sinksource vss vss rhigh w=1u l=2u
-xrsink20 sinksource vss vss rhigh w=1u l=2u
+xrsink0 sinksource vss vss rhigh w=4u l=8.6u  ; 21 x 3.0 kOhm = 143 Ohm, 0.15 V
+xrsink1 sinksource vss vss rhigh w=4u l=8.6u
+xrsink2 sinksource vss vss rhigh w=4u l=8.6u
+xrsink3 sinksource vss vss rhigh w=4u l=8.6u
+xrsink4 sinksource vss vss rhigh w=4u l=8.6u
+xrsink5 sinksource vss vss rhigh w=4u l=8.6u
+xrsink6 sinksource vss vss rhigh w=4u l=8.6u
+xrsink7 sinksource vss vss rhigh w=4u l=8.6u
+xrsink8 sinksource vss vss rhigh w=4u l=8.6u
+xrsink9 sinksource vss vss rhigh w=4u l=8.6u
+xrsink10 sinksource vss vss rhigh w=4u l=8.6u
+xrsink11 sinksource vss vss rhigh w=4u l=8.6u
+xrsink12 sinksource vss vss rhigh w=4u l=8.6u
+xrsink13 sinksource vss vss rhigh w=4u l=8.6u
+xrsink14 sinksource vss vss rhigh w=4u l=8.6u
+xrsink15 sinksource vss vss rhigh w=4u l=8.6u
+xrsink16 sinksource vss vss rhigh w=4u l=8.6u
+xrsink17 sinksource vss vss rhigh w=4u l=8.6u
+xrsink18 sinksource vss vss rhigh w=4u l=8.6u
+xrsink19 sinksource vss vss rhigh w=4u l=8.6u
+xrsink20 sinksource vss vss rhigh w=4u l=8.6u
 
 * sink reference
 * The reference is cascoded from casgate at the folding device's density, so its drain sits at fd
@@ -59,7 +62,7 @@ xrsink20 sinksource vss vss rhigh w=1u l=2u
 xmrefsource refgate pgate vdd vdd sg13_lv_pmos w=40u l=1u ng=5    ; 5 units, 49 uA
 xmrefcas refgate casgate refdrain vss sg13_lv_nmos w=78u l=0.5u ng=13 ; 0.63 uA/um, the folding device's density
 xmref refdrain refgate refsource vss sg13_lv_nmos w=20u l=1u ng=5  ; 1:21 to the sink
-xrref refsource vss vss rhigh w=1u l=2u                            ; one of the sink's resistors
+xrref refsource vss vss rhigh w=4u l=8.6u                          ; one of the sink's resistors
 
 * sink gate filter
 * The sink gate leaks up to 3 nA at fast_hot. Through the 13 MOhm of triode PMOS used before, that
