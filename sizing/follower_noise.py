@@ -25,17 +25,17 @@ REFERENCE = {"fingers": 400, "length": 0.3, "current": 0.97e-3, "coupling": 45e-
 FIRST_BOOTSTRAP = 0.924            # Ab of the first circuit (Cc 30 pF), which retention must not fall under
 CORNERS = {
     # name: table, temperature (C), cap factor, peaking (us), enc, white, flicker, gate, diode, side, rest
-    "tt": ("tt", 27, 1.0, 0.985, 3802, 1720, 2347, 661, 864, 1457, 1638),
-    "slow_cold": ("slow_cold", -20, 1.1, 1.458, 3173, 1176, 2142, 407, 561, 1239, 1443),
-    "fast_hot": ("fast_hot", 85, 0.9, 0.672, 4816, 2534, 2542, 1244, 1296, 1988, 1769),
-    "slow_hot_low_rc": ("slow_hot", 85, 0.9, 0.720, 4479, 2431, 2738, 370, 534, 1953, 1553),
-    "fast_hot_low_vdd": ("fast_hot", 85, 0.9, 0.688, 4821, 2523, 2539, 1242, 1319, 1996, 1780),
+    "tt": ("tt", 27, 1.0, 0.985, 3732, 1718, 2343, 668, 852, 1275, 1639),
+    "slow_cold": ("slow_cold", -20, 1.1, 1.460, 3158, 1172, 2134, 404, 557, 1204, 1455),
+    "fast_hot": ("fast_hot", 85, 0.9, 0.672, 4767, 2532, 2540, 1254, 1280, 1872, 1772),
+    "slow_hot_low_rc": ("slow_hot", 85, 0.9, 0.720, 4431, 2429, 2736, 367, 530, 1851, 1553),
+    "fast_hot_low_vdd": ("fast_hot", 85, 0.9, 0.688, 4774, 2521, 2536, 1251, 1304, 1887, 1781),
 }
 PARTS = ["white", "flicker", "gate", "diode", "side", "rest"]
 
 # follower loop at fast_hot with Cd 330 pF, measured at the reference
-LOOP_CROSSOVER = 6.49e6
-LOOP_MARGIN = 63.6
+LOOP_CROSSOVER = 6.47e6
+LOOP_MARGIN = 63.8
 LOAD_CAP = 341e-12                 # Cd, far node and pads
 FOLD_CURRENT = 45e-6               # folding device at the reference, scaled with the follower current
 FOLD_CONDUCTANCE = FOLD_CURRENT * 24
@@ -43,7 +43,7 @@ FD_CAP_PER_UM = 0.75e-15           # follower overlap and drain junction on fd
 FD_CAP_SINK = 1.0e-12              # sink and folding device at the reference, scaled with the current
 
 # slow_cold levels: bsout from the replica, vbg at least 0.1 V above vss
-BSOUT_SLOW_COLD = 0.822
+BSOUT_SLOW_COLD = 0.833
 VBG_MIN = 0.1
 
 # limits of the search

@@ -22,8 +22,8 @@ XMdfol2 bsout bsout bsout bsout sg13_lv_pmos w=10u l=0.3u ng=1
 * coupling capacitor, 45 pF as six 7.5 pF plates
 * 45 pF rather than 30 pF: the gain from noise current on fg into the input falls from 8.7 to 6.4, the
 * follower's Cg counts 6.7 times instead of 9.3, and Ab rises from 0.924 to 0.945. The worst-corner ENC
-* falls from 5430 to about 4850 e-. A larger follower or more follower current buys under 2% more
-* (follower noise search), and 45 pF is what the planned 200 x 200 um core holds beside the devices.
+* falls from 5430 to 4820 e-. Twice the follower current buys under 3% more (follower noise search),
+* and 45 pF is what the planned 200 x 200 um core holds beside the devices.
 XCc1 fg in cap_cmim w=70.7u l=70.7u
 XCc2 fg in cap_cmim w=70.7u l=70.7u
 XCc3 fg in cap_cmim w=70.7u l=70.7u
