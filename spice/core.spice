@@ -37,13 +37,17 @@ XMdfol8 bsout bsout bsout bsout sg13_lv_pmos w=10u l=0.3u ng=1
 XMdfol9 bsout bsout bsout bsout sg13_lv_pmos w=10u l=0.3u ng=1
 XMdfol10 bsout bsout bsout bsout sg13_lv_pmos w=10u l=0.3u ng=1
 
-* coupling capacitor, 30 pF as four 7.5 pF plates
-* 30 pF rather than 20 pF: the gain from gate current on fg into the input falls from 12.8 to 8.7,
-* Cg may reach 6 pF under Cc/4, and Ab rises from 0.895 to 0.925 (follower noise optimization).
+* coupling capacitor, 45 pF as six 7.5 pF plates
+* 45 pF rather than 30 pF: the gain from noise current on fg into the input falls from 8.7 to 6.4, the
+* follower's Cg counts 6.7 times instead of 9.3, and Ab rises from 0.924 to 0.945. The worst-corner ENC
+* falls from 5430 to 4820 e-. Twice the follower current buys under 3% more (follower noise search),
+* and 45 pF is what the planned 200 x 200 um core holds beside the devices.
 XCc1 fg in cap_cmim w=70.7u l=70.7u
 XCc2 fg in cap_cmim w=70.7u l=70.7u
 XCc3 fg in cap_cmim w=70.7u l=70.7u
 XCc4 fg in cap_cmim w=70.7u l=70.7u
+XCc5 fg in cap_cmim w=70.7u l=70.7u
+XCc6 fg in cap_cmim w=70.7u l=70.7u
 
 * vss is the substrate ring around both devices, so it has no device here
 .ends core

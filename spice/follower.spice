@@ -1,64 +1,78 @@
 * Bootstrap follower: source, drain-current loop, drain sink and the fg bias path
 .subckt follower vdd vss fg bsout fd vbp vbg
 
-* Every PMOS here runs from a filtered copy of vbp. Unfiltered, the 112-unit source and the
+* Every PMOS here runs from a filtered copy of vbp. Unfiltered, the 109-unit source and the
 * 105-unit sink carry about a hundred times the noise of the bias diode straight into bsout.
 * The NMOS side is referenced locally so that it can be degenerated.
 
 * filtered vbp
 xrpgate vbp pgate vss rhigh w=0.5u l=50u b=13      ; 2.3 MOhm, 1.2 nA of gate leakage drops 2.4 mV
-xcpgate pgate vdd cap_cmim w=81.6u l=81.6u         ; 10 pF, corner 7 kHz
+xcpgate1 pgate vdd cap_cmim w=81.6u l=81.6u        ; 2 x 10 pF, corner 3.5 kHz
+xcpgate2 pgate vdd cap_cmim w=81.6u l=81.6u
 
 * source into bsout
-xmsource bsout pgate vdd vdd sg13_lv_pmos w=896u l=1u ng=112   ; 112 units, 1.08 mA = follower + shunt, gm/ID 10 (pmos_L1)
+xmsource bsout pgate vdd vdd sg13_lv_pmos w=872u l=1u ng=109   ; 109 units, 1.05 mA = follower + shunt, gm/ID 10 (pmos_L1)
 
 * shunt
-xmshunt bsout shuntgate vss vss sg13_lv_nmos w=8u l=2u ng=2    ; 0.10 mA, gm 0.52 mS, kept low so the loop crosses below 6 MHz with Cd 330 pF
+xmshunt bsout shuntgate vss vss sg13_lv_nmos w=8u l=2u ng=2    ; 66 uA (42 to 92 uA), gm 0.4 mS, kept low so the loop crosses near 6 MHz with Cd 330 pF
 
 * folding device and its load
 * The follower drain fd goes into the source of a common-gate NMOS, so fd stays quiet and
 * the swing that drives the shunt appears at shuntgate instead. With the shunt gate on fd,
 * the swing coupled through the follower's 1.5 pF Cgd into fg and doubled the follower noise.
-xmfold shuntgate casgate fd vss sg13_lv_nmos w=24u l=0.5u ng=4  ; 15 uA, gm/ID 24 (nmos_L0.5 gives 23), 1/gm = 2.8 kOhm at fd
-xrload vdd loadsource vss rhigh w=1u l=3.3u                     ; 5 kOhm, 75 mV, damps the load's noise
-xmloadtop shuntgate pgate loadsource vdd sg13_lv_pmos w=40u l=1u ng=5   ; 5 units degenerated to 15 uA
+* The follower's own gds loads fd beside the folding device, so only part of a change in the
+* follower current reaches shuntgate. At 15 uA a current injected at shuntgate reached the output
+* four times as strongly as the follower's own channel noise, and the load and folding device
+* gave 8% of the noise at fast_hot. At 45 uA the factor is 1.9.
+xmfold shuntgate casgate fd vss sg13_lv_nmos w=72u l=0.5u ng=12   ; 45 uA, gm/ID 24, 1/gm = 0.9 kOhm at fd
+xrload vdd loadsource vss rhigh w=3u l=3.3u                       ; 1.7 kOhm, 75 mV, damps the load's noise
+xmloadtop shuntgate pgate loadsource vdd sg13_lv_pmos w=120u l=1u ng=15   ; 15 units degenerated to 45 uA
 
 * drain sink
-xmsink fd sinkgate sinksource vss sg13_lv_nmos w=420u l=1u ng=105       ; 105 units, 0.99 mA, gm/ID 13.6 (nmos_L1 13.3)
-xrsink0 sinksource vss vss rhigh w=1u l=2u    ; 21 x 3.1 kOhm = 148 Ohm, 0.15 V, sink and resistors 8% of the noise power at 1 MHz
-xrsink1 sinksource vss vss rhigh w=1u l=2u
-xrsink2 sinksource vss vss rhigh w=1u l=2u
-xrsink3 sinksource vss vss rhigh w=1u l=2u
-xrsink4 sinksource vss vss rhigh w=1u l=2u
-xrsink5 sinksource vss vss rhigh w=1u l=2u
-xrsink6 sinksource vss vss rhigh w=1u l=2u
-xrsink7 sinksource vss vss rhigh w=1u l=2u
-xrsink8 sinksource vss vss rhigh w=1u l=2u
-xrsink9 sinksource vss vss rhigh w=1u l=2u
-xrsink10 sinksource vss vss rhigh w=1u l=2u
-xrsink11 sinksource vss vss rhigh w=1u l=2u
-xrsink12 sinksource vss vss rhigh w=1u l=2u
-xrsink13 sinksource vss vss rhigh w=1u l=2u
-xrsink14 sinksource vss vss rhigh w=1u l=2u
-xrsink15 sinksource vss vss rhigh w=1u l=2u
-xrsink16 sinksource vss vss rhigh w=1u l=2u
-xrsink17 sinksource vss vss rhigh w=1u l=2u
-xrsink18 sinksource vss vss rhigh w=1u l=2u
-xrsink19 sinksource vss vss rhigh w=1u l=2u
-xrsink20 sinksource vss vss rhigh w=1u l=2u
+* The degeneration sets the sink's ratio to the reference, which has one of these resistors. At
+* 1/2 um their 3.5% mismatch gave the shunt current a sigma of 40 uA at slow_cold, enough to cut it
+* off, so each is drawn 4/8.6 um for the same 3 kOhm.
+xmsink fd sinkgate sinksource vss sg13_lv_nmos w=420u l=1u ng=105       ; 105 units, 1.02 mA = follower + folding device, gm/ID 13.6 (nmos_L1 13.3)
+xrsink0 sinksource vss vss rhigh w=4u l=8.6u  ; 21 x 3.0 kOhm = 143 Ohm, 0.15 V
+xrsink1 sinksource vss vss rhigh w=4u l=8.6u
+xrsink2 sinksource vss vss rhigh w=4u l=8.6u
+xrsink3 sinksource vss vss rhigh w=4u l=8.6u
+xrsink4 sinksource vss vss rhigh w=4u l=8.6u
+xrsink5 sinksource vss vss rhigh w=4u l=8.6u
+xrsink6 sinksource vss vss rhigh w=4u l=8.6u
+xrsink7 sinksource vss vss rhigh w=4u l=8.6u
+xrsink8 sinksource vss vss rhigh w=4u l=8.6u
+xrsink9 sinksource vss vss rhigh w=4u l=8.6u
+xrsink10 sinksource vss vss rhigh w=4u l=8.6u
+xrsink11 sinksource vss vss rhigh w=4u l=8.6u
+xrsink12 sinksource vss vss rhigh w=4u l=8.6u
+xrsink13 sinksource vss vss rhigh w=4u l=8.6u
+xrsink14 sinksource vss vss rhigh w=4u l=8.6u
+xrsink15 sinksource vss vss rhigh w=4u l=8.6u
+xrsink16 sinksource vss vss rhigh w=4u l=8.6u
+xrsink17 sinksource vss vss rhigh w=4u l=8.6u
+xrsink18 sinksource vss vss rhigh w=4u l=8.6u
+xrsink19 sinksource vss vss rhigh w=4u l=8.6u
+xrsink20 sinksource vss vss rhigh w=4u l=8.6u
 
 * sink reference
-xmrefsource refgate pgate vdd vdd sg13_lv_pmos w=40u l=1u ng=5   ; 5 units, 49 uA
-xmref refgate refgate refsource vss sg13_lv_nmos w=20u l=1u ng=5  ; 1:21 to the sink
-xrref refsource vss vss rhigh w=1u l=2u                           ; one of the sink's resistors
+* The reference is cascoded from casgate at the folding device's density, so its drain sits at fd
+* and it sees the sink's own Vds. Without it the sink ran 4 to 11% under 21 times the reference over
+* corners, and the shunt, which carries the difference from the source, varied from 73 to 190 uA.
+xmrefsource refgate pgate vdd vdd sg13_lv_pmos w=40u l=1u ng=5    ; 5 units, 49 uA
+xmrefcas refgate casgate refdrain vss sg13_lv_nmos w=78u l=0.5u ng=13 ; 0.63 uA/um, the folding device's density
+xmref refdrain refgate refsource vss sg13_lv_nmos w=20u l=1u ng=5  ; 1:21 to the sink
+xrref refsource vss vss rhigh w=4u l=8.6u                          ; one of the sink's resistors
 
 * sink gate filter
-* Triode PMOS instead of rhigh to save area. About 13 MOhm at tt, so the 0.2 nA (tt) to 3 nA
-* (fast_hot) of sink gate leakage costs 3 to 20 mV of gate voltage.
-xmfilter1 refgate vss filter1 vdd sg13_lv_pmos w=0.15u l=10u ng=1
-xmfilter2 filter1 vss sinkgate vdd sg13_lv_pmos w=0.15u l=10u ng=1
-xcfilter1 sinkgate vss cap_cmim w=81.6u l=81.6u    ; 2 x 10 pF, corner about 600 Hz
+* The sink gate leaks up to 3 nA at fast_hot. Through the 13 MOhm of triode PMOS used before, that
+* cost 19 mV and put the sink 9% under its ratio. A 1 MOhm rhigh with 20 pF fixed the ratio but
+* gave 12% of the output noise at fast_hot, so the resistor is 3 MOhm and the capacitor 40 pF.
+xrfilter refgate sinkgate vss rhigh w=0.5u l=50u b=19   ; 3.0 MOhm, 2 MOhm and 6 mV at fast_hot
+xcfilter1 sinkgate vss cap_cmim w=81.6u l=81.6u         ; 4 x 10 pF, corner 1.3 kHz
 xcfilter2 sinkgate vss cap_cmim w=81.6u l=81.6u
+xcfilter3 sinkgate vss cap_cmim w=81.6u l=81.6u
+xcfilter4 sinkgate vss cap_cmim w=81.6u l=81.6u
 
 * folding gate
 xmcasfeed casraw pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=1        ; one unit
@@ -75,14 +89,17 @@ xccasgate casgate vss cap_cmim w=81.6u l=81.6u    ; 10 pF
 
 * loop compensation
 xrzero shuntgate shuntzero vss rhigh w=1u l=1.5u  ; 2.4 kOhm, zero near 12 MHz
-xczero shuntzero vss cap_cmim w=60u l=60u         ; 5.4 pF, PM 49 deg at fast_hot with Cd 330 pF
+xczero shuntzero vss cap_cmim w=60u l=60u         ; 5.4 pF, PM 64 deg at fast_hot with Cd 330 pF
 
 * fg bias path
 * The follower gate leaks about 1 nA out of fg (0.3 nA slow_cold, 3 nA fast_hot). This diode
 * carries it to vbg 0.07 to 0.24 V below fg, so its small-signal resistance is nUT/Ig, about
 * 35 MOhm at tt. It conducts hard whenever fg sits above that, which settles fg within 5 ms
-* of power-up at every corner. Its noise is the shot noise of Ig.
-xmbias bgfilt bgfilt fg fg sg13_lv_pmos w=2u l=0.5u ng=1
+* of power-up at every corner. Its noise density is 1.9 to 2.3 times 2qIg in the kit's model.
+* We keep one diode at this density on purpose. A wider diode, alone or in a stack, sits near
+* Vsd = 0 at fast_hot, where its own leakage makes far more noise than Ig does (25 times this
+* diode's density for 200/0.5 um), and a stack of narrow ones does not fit under fg at slow_cold.
+xmbias bgfilt bgfilt fg fg sg13_lv_pmos w=2u l=0.5u ng=1   ; 73 mV at 3 nA and 85 C, 0.24 V at 0.3 nA and -20 C
 
 * vbg filter, 4.7 MOhm and 10 pF (3.4 kHz)
 * It carries only the follower's gate current, so the drop is 1 to 14 mV over corners.
