@@ -15,7 +15,8 @@ FOL_FINGERS = 400
 FOL_L = 0.3
 FOL_ROWS = 5
 FINGER_W = 10.0
-CC_UNITS = 4
+CC_COLUMNS = 3
+CC_ROWS = 2
 CC_SIDE = 70.7
 
 # layers (sg13g2.lyp)
@@ -319,19 +320,18 @@ def tap_feed(draw, strap_left, ring_left, y):
 
 
 def mim_block(draw, x0, y0):
-    """cap_cmim units in a square, on one Metal5 plate and under one TopMetal1 plate: its side."""
-    side = round(CC_UNITS ** 0.5)
-    assert side * side == CC_UNITS, "Cc is drawn as a square of units"
-    span = side * CC_SIDE + (side - 1) * MIM_SPACE
-    for i in range(side):
-        for j in range(side):
+    """cap_cmim units in columns and rows, on one Metal5 plate and under one TopMetal1 plate: width and height."""
+    width = CC_COLUMNS * CC_SIDE + (CC_COLUMNS - 1) * MIM_SPACE
+    height = CC_ROWS * CC_SIDE + (CC_ROWS - 1) * MIM_SPACE
+    for i in range(CC_COLUMNS):
+        for j in range(CC_ROWS):
             left, bottom = x0 + i * (CC_SIDE + MIM_SPACE), y0 + j * (CC_SIDE + MIM_SPACE)
             draw.box(MIM, left, bottom, left + CC_SIDE, bottom + CC_SIDE)
             draw.array(VMIM, VMIM_SIZE, VMIM_PITCH, left + VMIM_MARGIN, bottom + VMIM_MARGIN,
                        left + CC_SIDE - VMIM_MARGIN, bottom + CC_SIDE - VMIM_MARGIN)
-    draw.box(METALS[4], x0 - MIM_IN_METAL5, y0 - MIM_IN_METAL5, x0 + span + MIM_IN_METAL5, y0 + span + MIM_IN_METAL5)
-    draw.box(METALS[5], x0 + TM1_IN_MIM, y0 + TM1_IN_MIM, x0 + span - TM1_IN_MIM, y0 + span - TM1_IN_MIM)
-    return span
+    draw.box(METALS[4], x0 - MIM_IN_METAL5, y0 - MIM_IN_METAL5, x0 + width + MIM_IN_METAL5, y0 + height + MIM_IN_METAL5)
+    draw.box(METALS[5], x0 + TM1_IN_MIM, y0 + TM1_IN_MIM, x0 + width - TM1_IN_MIM, y0 + height - TM1_IN_MIM)
+    return width, height
 
 
 # The core
@@ -390,15 +390,15 @@ def build():
     # Cc: in reaches its Metal5 plate, fg its TopMetal1 plate
     mim_x = gate_strap + STRAP_W + RING_GAP + MIM_IN_METAL5
     mim_y = fol_ring[1] + MIM_IN_METAL5
-    span = mim_block(draw, mim_x, mim_y)
+    mim_width, mim_height = mim_block(draw, mim_x, mim_y)
     draw.vias(2, 4, gate_strap, in_ring[1], mim_x, in_ring[3])
     # The fg feed on TopMetal1 crosses the MIM's edge onto the top plate, which the kit's deck accepts.
     feed = (mim_y + 1.0, mim_y + 1.0 + FEED_H)
     draw.vias(2, 5, gate_strap, feed[0], gate_strap + STRAP_W, feed[1])
     draw.box(METALS[5], gate_strap, feed[0], mim_x + 4.0, feed[1])
 
-    right = mim_x + span + MIM_IN_METAL5
-    top = max(in_ring[3], mim_y + span + MIM_IN_METAL5)
+    right = mim_x + mim_width + MIM_IN_METAL5
+    top = max(in_ring[3], mim_y + mim_height + MIM_IN_METAL5)
     draw.box(BOUNDARY, 0, fol_ring[1], right, top)
     return draw.cell, (right, top - fol_ring[1]), centroid_offset(in_plans, IN_L)
 
