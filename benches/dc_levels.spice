@@ -8,4 +8,4 @@ let dc_out = v(out)
 print dc_in dc_csa_out dc_fg dc_bsout dc_out
 set top = xdut.
 .endc
-.include csa_margins.spice
+.include margins.spice

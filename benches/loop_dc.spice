@@ -10,4 +10,4 @@ let dc_out = v(out_y)
 print dc_in dc_csa_out dc_fg dc_bsout dc_out
 set top = ""
 .endc
-.include csa_margins.spice
+.include margins.spice

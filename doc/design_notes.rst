@@ -152,6 +152,50 @@ Latch of an ideal booster (scratch what-if, not a project bench)
    recovered at every corner within 9 to 55 us, because with the cascode off ``csa_out`` rises and turns the input
    device off. ``startup`` covers the supply ramp at every corner.
 
+Follower noise and bias
+-----------------------
+
+These come from ``signoff sim`` of the channel's benches at the five corners, on the schematic, while the follower
+was re-sized, and from ``make sizing``.
+
+``bsout`` outside its window in the first circuit
+   ``bsout`` sat 0.14 to 0.23 V under Vgs(shunt) + 0.1 V at fast_hot, ``slow_hot_low_rc`` and ``fast_hot_low_vdd``.
+   The shunt current is the small difference of two currents near 1 mA, and it ran from 73 to 190 uA, because the
+   drain sink ran 4 to 11% under 21 times its reference at a different Vds. The reference is now cascoded from
+   ``casgate``, so it sees the sink's own Vds, and the shunt holds 42 to 92 uA.
+
+Sink gate filter that dropped 19 mV
+   3 nA of gate leakage at fast_hot across the 13 MOhm triode filter cut the sink by 9%. A 1 MOhm and 20 pF
+   filter then gave 6160 e- at fast_hot, because that resistor's own noise was 12% of the output. It is now
+   3 MOhm and 40 pF.
+
+No rhigh margin for ``bsout`` held at both ends
+   A resistor that moves 25% and -2300 ppm/K could not keep the window at ``slow_hot_low_rc`` and slow_cold at
+   once, and the replica NMOS had neither the shunt's length nor its density. The margin is now a 28 kOhm rppd and
+   the replica is at the shunt's L and density. The window keeps 32 mV at ``slow_hot_low_rc`` and 47 mV at
+   slow_cold.
+
+Load and folding device at 8% of the noise
+   The follower's output conductance loads ``fd``, so a current injected at ``shuntgate`` reached the output four
+   times as strongly as the follower's own noise. Three times the folding current (45 uA) brings that to 1.9.
+   The source lost three units to keep the shunt current.
+
+A follower twice as wide
+   At 1.92 mA the shunt starved to 18 uA at slow_cold, the local loop gain fell to about 1 and ENC there rose to
+   10,200 e-. A wider shunt put the folding device in triode. The search shows under 3% to gain from the extra
+   current, so the follower stays 4000/0.3 um at 0.97 mA.
+
+Shunt under mismatch at slow_cold
+   Two of six mismatch samples of ``inl`` lost their operating point, because the 1/2 um rhigh of the sink's
+   degeneration mismatch by 3.5% each and gave the shunt a sigma of 40 uA. Drawn 4/8.6 um at the same 3 kOhm,
+   they give 14 uA and every sample converges.
+
+Cc of 45 pF
+   A larger Cc lowers the gain from noise current on ``fg`` into the input from 8.7 to 6.4, makes the follower's
+   gate capacitance count 6.7 times in the noise instead of 9.3, and raises Ab from 0.924 to 0.945. The worst ENC
+   of the search fell from 5430 to 4820 e-. The ``fg`` path keeps one 2/0.5 um diode, whose noise in this kit is
+   1.9 to 2.3 times 2qIg, so that path is at its one-diode floor.
+
 Core layout
 -----------
 

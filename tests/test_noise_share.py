@@ -34,10 +34,48 @@ def test_command(capsys):
 
 def test_unknown_group_fails(capsys):
     assert noise_share.main([str(CASES / "noise_totals.txt"), "--group", "x=n.xdut.xnothing"]) == 1
-    assert "no device" in capsys.readouterr().err
+    assert "no device matches" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("name", ["noise_totals_garbled.txt", "missing_totals.txt", "short_spectrum.txt"])
 def test_bad_file_fails(name, capsys):
     assert noise_share.main([str(CASES / name), "--group", "x=n.xdut.xcore"]) == 1
     assert "noise_share:" in capsys.readouterr().err
+
+
+def extracted():
+    total, devices = noise_share.read_totals(CASES / "noise_totals_extracted.txt")
+    return total, devices, noise_share.read_gates(CASES / "extracted_core.spice")
+
+
+@pytest.mark.parametrize("selector, expected", [("n.xdut.xcore.>core.fg", 41), ("n.xdut.xcore.>core.in", 4)])
+def test_fingers_by_gate_net(selector, expected):
+    # follower fingers (0.4^2 + 0.5^2) / 1 = 41 %; the input finger 4 %; the follower block's x0 is not the core's
+    total, devices, gates = extracted()
+    assert noise_share.share(total, devices, [selector], gates) == pytest.approx(expected)
+
+
+def test_gate_selector_with_a_prefix():
+    total, devices, gates = extracted()
+    assert noise_share.share(total, devices, ["n.xdut.xcore.>core.fg", "n.xdut.xfollower."], gates) == \
+        pytest.approx(42)
+
+
+def test_every_selector_must_match(capsys):
+    # a schematic device name against an extracted core is an error, not a smaller share
+    args = [str(CASES / "noise_totals_extracted.txt"), "--netlist", str(CASES / "extracted_core.spice"),
+            "--group", "x=n.xdut.xcore.xmfol,n.xdut.xfollower."]
+    assert noise_share.main(args) == 1
+    assert "no device matches n.xdut.xcore.xmfol" in capsys.readouterr().err
+
+
+def test_gate_selector_needs_the_netlist(capsys):
+    assert noise_share.main([str(CASES / "noise_totals_extracted.txt"), "--group", "x=n.xdut.xcore.>core.fg"]) == 1
+    assert "--netlist" in capsys.readouterr().err
+
+
+def test_missing_netlist_fails(capsys):
+    args = [str(CASES / "noise_totals_extracted.txt"), "--netlist", str(CASES / "missing.spice"),
+            "--group", "x=n.xdut.xcore.>core.fg"]
+    assert noise_share.main(args) == 1
+    assert "does not exist" in capsys.readouterr().err
