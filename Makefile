@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
-BENCHES = function noise rise csa_loop follower_loop shaper_loop inl supply startup
+BENCHES = function noise rise csa_loop booster_loop follower_loop shaper_loop inl supply startup
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 

@@ -1,10 +1,11 @@
 Design notes
 ============
 
-Each failure met while building the first complete channel, with its cause and what was done. All figures are from
-the schematic. Those under the three block headings come from each block's own first bench, which drove the block
+Each failure met while building the channel, with its cause and what was done. Items marked open are not fixed
+yet. The figures under the first three block headings come from each block's own first bench, which drove the block
 from bench parts and is not kept in the project. Those under the whole channel come from ``signoff sim`` or
-``signoff run`` of ``signoff/channel.toml``. Items marked open are not fixed yet.
+``signoff run`` of ``signoff/channel.toml``. All of these are from the schematic. The later sections say where
+their figures come from.
 
 CSA and core input device
 -------------------------
@@ -19,16 +20,17 @@ Input current 918 uA instead of 1 mA
 Crossover at Cd = 0 only 2.2 times under the folding pole
    A 1 pF cap_cmim on ``csa_out`` brings the ratio to 3.0 and the margin from 66 to 72 degrees.
 
-Open-loop gain 53.5 dB against the 55 dB budget (open)
+Open-loop gain 53.5 dB against the 55 dB budget
    The L = 1 um sink has an Early voltage of about 1.5 V at 0.2 V of Vds. A stacked sink would give about 2 dB more
-   for twice the area. Retention still meets its row.
+   for twice the area. The NMOS cascode is now gain boosted (see the booster below), which gives 73 to 81 dB.
 
 ``vgrf`` near ground at the slow corners (open)
    There is too little room under ``rep`` at 1.08 V. Rf is 3 MOhm there and has 24 to 34 nA of range instead of
    the planned 50 nA. A wider Rf would give the range at the cost of its noise.
 
-PMOS cascode in triode at fast_hot (open)
-   The CSA level is only 0.31 V under vdd there, so the loop gain at 160 kHz falls to about 50 dB.
+PMOS cascode in triode at fast_hot
+   The CSA level is only 0.31 V under vdd there, so the loop gain at 160 kHz fell to about 50 dB. The wide PMOS
+   output branch with its replica bias (see below) keeps both PMOS devices in saturation.
 
 Follower and bias
 -----------------
@@ -89,13 +91,14 @@ ENC of 6709 e- at fast_hot
    and 5691 e- at fast_hot. Only gate leakage flows in these resistors. The sink's gate leaks about 0.8 nA at
    fast_hot, which drops under 4 mV.
 
-CSA overshoot of 18 to 26% (open)
+CSA overshoot of 18 to 26% (open, now 11 to 22%)
    The step at ``csa_out`` for a 5 ns charge overshoots by 22% at tt and 26% at fast_hot, and more with larger Cd
    (37% at 1 nF). The charge source draws its current out of the far node, and the follower settles that node in
    about 100 ns, so Cd couples the follower's response back into ``in``. A copy of the ``rise`` bench at tt with the
    same charge injected from ground into the near node (run once, not kept) gave 8.2 ns with 0.5% overshoot. The
    overshoot is over the plan's 10% budget but inside the rise-time row, and at slow_cold 400 fC still leaves the
-   cascodes in saturation (INL 0.56%). A faster or better damped follower loop is the lever.
+   cascodes in saturation (INL 0.56%). A faster or better damped follower loop is the lever. With Cc at 45 pF and
+   the booster the overshoot is 11% (slow_cold) to 22% (fast_hot).
 
 Noise shares add to more than 100%
    The follower, CSA, shaper and bias shares that ``noise`` prints add to 108 to 117% over corners, while the

@@ -2,8 +2,12 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, and a second set of cases was worked through later, still on the
-plan alone. Each finding below is a concrete failing case. The last column names the test or run that covers it,
-and the figures there come from the schematic, in ``signoff run signoff/channel.toml`` unless another run is named.
+plan alone. The first complete channel then gave a third set, and the bias and booster change a fourth, each
+reviewed before it was built. Each finding below is a concrete failing case, and the last column names the test or
+run that covers it. In the first two tables the figures come from ``signoff run signoff/channel.toml`` on the
+first complete channel (schematic, four corners). In the last two they come from ``signoff sim`` of every bench of
+``signoff/channel.toml`` at the five corners, with the core extracted from its layout and the other blocks on the
+schematic.
 
 Findings on the plan
 --------------------
@@ -107,10 +111,10 @@ Second set of cases
      - The gain, ENC and rise-time rows run in a configuration of kind models on the schematic core. Capacitance
        added on ``fg`` or resistance in the follower's source by the layout would not show in them.
      - serious
-     - Not built yet. When the core is drawn it drops its estimated wire loads and gets its layout key in
-       ``signoff/channel.toml``, so ``function``, ``noise`` and ``rise`` simulate the extracted core at every corner
-       to the same limits, beside the core's own configuration of kind analog.
-     - ``core-layout`` and ``core-analog`` in ``signoff/pending``
+     - The core is drawn (``layout/core.py``). It lost its estimated wire loads, and ``signoff/channel.toml`` gives
+       it its layout key, so every row of the channel simulates the extracted core at every corner. The core's own
+       configuration of kind analog holds DRC, LVS and the retention row on the extracted core.
+     - ``signoff run signoff/core.toml``: DRC and LVS clean, ``core_gain_retention`` met at the five corners.
    * - S2
      - With 12 mS of input gm and 24 mS in the follower the CSA crosses over between the bootstrap's pole and zero
        at 330 pF (about 45 degrees), and a super source follower's boost moves the zero further up.
@@ -119,3 +123,129 @@ Second set of cases
        loop crosses over at 5 MHz with 330 pF.
      - ``csa_loop`` at 330 pF: 88.4 to 95.2 degrees over corners. ``follower_loop`` at 330 pF: 50.9 degrees at
        fast_hot.
+
+Findings on the first circuit
+-----------------------------
+
+These were measured on the first complete channel with its own benches, at the locked corners and at crossings run
+in a scratch copy, or worked by hand from its netlists and operating points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - With ss devices at 1.08 V and 85 C and low passives the retention was 0.909 (limit 0.92), and 0.923 with ff
+       devices there. The CSA's DC loop gain was 44.6 dB against 53.5 dB at tt.
+     - serious
+     - Both crossings are locked corners (``slow_hot_low_rc``, ``fast_hot_low_vdd``). The NMOS cascode is gain
+       boosted and the PMOS side kept in saturation, so the loop gain at 270 pF and 200 kHz is at least 35 dB at
+       every corner, and the schematic keeps a retention of at least 0.94.
+     - ``gain_retention`` at five corners: 0.9713 (``slow_hot_low_rc``) to 0.9724 (tt). ``csa_loop`` prints
+       ``csa_270p_200khz_db``: 39.0 dB (``slow_hot_low_rc``) to 44.9 dB (slow_cold), with 73 to 81 dB at DC.
+   * - V2
+     - ENC 5691 e- at fast_hot and 5704 e- at ``fast_hot_low_vdd``, 5% under the limit before the layout adds
+       capacitance on ``fg`` and ``in``. The follower and Cc search had stopped on its own boundary.
+     - serious
+     - Cc went from 30 to 45 pF, the follower's folding current from 15 to 45 uA, and the drain sink got a cascoded
+       reference with a new gate filter. The search (``make sizing``) now spans 0.13 to 1 um, 200 to 1200 fingers,
+       0.97 to 1.92 mA and 15 to 60 pF. It shows under 3% to gain from twice the current, so the follower stays
+       4000/0.3 um at 0.97 mA.
+     - ``enc`` at five corners: 3091 e- (slow_cold) to 4661 e- (fast_hot), 4655 e- at ``fast_hot_low_vdd``. ``make
+       sizing`` prints the search.
+   * - V3
+     - Retention 0.935 at fast_hot, 1.5% above the limit before extraction.
+     - serious
+     - As V1.
+     - ``gain_retention`` at fast_hot: 0.9714.
+   * - V4
+     - ``fold`` followed the 19 kOhm rhigh of the cascode bias (0.26 V slow_cold, 0.17 V fast_hot, 0.14 V at
+       ``slow_hot_low_rc``, where the folding sink sat under its saturation voltage), and the PMOS load had 0.13 V
+       at fast_hot.
+     - serious
+     - Both cascode gates come from self-cascode replicas (a diode-connected replica of the cascode over a triode
+       device at the sink's length, at 10 uA), which track the saturation voltage rather than a resistor. The booster
+       holds ``fold`` at the replica sink's drain, and the PMOS load takes its Vsd from a replica of the same kind.
+     - Every channel and loop bench prints ``dc_fold`` and the margins of the sink, both cascodes and the load:
+       ``fold`` 0.186 V (slow_cold) to 0.254 V (fast_hot), the sink 54 to 74 mV over its saturation voltage, the PMOS
+       cascode and load at least 17.8 and 14.6 mV over theirs.
+   * - V5
+     - A larger |Vgs| of the input device lowers the shaper baseline 1.7 times as much, into the triode region of
+       the OTA's output NMOS at slow_cold.
+     - serious
+     - The input device is unchanged. The PMOS side gets its room from wide devices at 0.18 uA/um and a load
+       reference that tracks the sink.
+     - ``inl`` and ``inl_mismatch`` at slow_cold: 0.66%, and 0.63 to 0.71% in six mismatch samples.
+   * - V6
+     - A stack of two ``fg`` diodes needs 0.48 V at slow_cold, where ``fg`` sits near 0.38 V, and saves the noise
+       power over n, not the rms current.
+     - serious
+     - No stack (see W2 below).
+     - ``noise`` per-device totals.
+   * - V7
+     - A wider follower adds capacitance on ``fd``, a pole of its local loop: at 600 fingers the margin at fast_hot
+       with 330 pF would fall to about 45 degrees.
+     - serious
+     - The follower keeps its 400 fingers. Its folding device runs at three times the current, which keeps the ``fd``
+       pole far above the crossover, and the loop at fast_hot with 330 pF is a constraint of the search.
+     - ``follower_phase_margin`` at five corners: at least 62.3 degrees (fast_hot, 330 pF).
+   * - V8
+     - At DC the CSA drives Rpz + R1, in band R1 alone, so the DC figure overstates the in-band loop gain by about
+       30 dB.
+     - minor
+     - The budget is the loop gain at 270 pF and 200 kHz.
+     - ``csa_loop``
+   * - V9
+     - A booster inside the CSA closes a loop that no bench would see.
+     - minor
+     - The booster is its own leaf block with its own Tian bench at its output, and its doublet is read on the
+       CSA step at Cd = 0.
+     - ``booster_phase_margin`` (a row of the project's own configuration) at Cd 0 and 330 pF: 71.4 to 73.7 degrees.
+       ``rise``
+       prints the settling of the step at Cd = 0: 5.2 to 5.7 ns of rise with 11 to 13% overshoot, within 1% after 30
+       to 35 ns.
+   * - V10
+     - The worst ENC case (ff, 1.08 V, 85 C, low passives) was no corner of CI.
+     - minor
+     - Locked as ``fast_hot_low_vdd``.
+     - ``enc``
+
+Findings on the bias and booster change
+---------------------------------------
+
+The change (replica cascode bias, a gain booster on the NMOS cascode, the follower's noise) was worked through by
+hand and with single-device and small-stack runs of the kit before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - At fast_hot only 0.305 V lies between ``csa_out`` and vdd. At 140 uA and 85 C the PMOS saturation voltage
+       stays near 0.14 to 0.15 V even at 480 um, so 50 to 60 mV of margin on both the load and the cascode cannot
+       be had. With the load at its margin the cascode would sit 30 to 40 mV in triode.
+     - minor
+     - The output branch runs at 80 to 91 uA through 480 um PMOS devices at 0.18 uA/um. The load takes its Vsd from a
+       self-cascode replica and the cascode keeps the rest. The rule is that each PMOS device keeps at least 10 mV
+       over its saturation voltage at the DC level, because a positive charge moves ``csa_out`` down and only adds
+       room.
+     - ``margin_pcas_mv`` and ``margin_load_mv`` in every bench: at least 14.6 mV on the load and 17.8 mV on the
+       cascode at the nominal corners. In six mismatch samples at each corner the load falls to 9.7 mV at
+       ``fast_hot_low_vdd``, just under the rule.
+   * - W2
+     - A diode 100 times wider on ``fg`` drops only 2 mV at 3 nA at fast_hot, because it sits near Vgs = 0 where
+       its own leakage is far above 3 nA. Its noise at 100 kHz is 5.3e-26 A2/Hz, 25 times that of the 2 um
+       diode, so a stack of two would raise that path's noise power about twelve times.
+     - serious
+     - The ``fg`` path keeps one diode at the present density. The path's share is lowered by a larger Cc instead.
+     - ``enc`` and the per-device totals of ``noise``.
