@@ -12,7 +12,7 @@ pulse that peaks after about 1 us.
                                                     |
   far --+-- Cbs 10 nF -- bond wire -- bsout <-------+-- follower <-- fg
         |                                           |                |
-  Cd  ==+== Rd   charge                             |     Cc 30 pF   |
+  Cd  ==+== Rd   charge                             |     Cc 45 pF   |
         |                                           |   +----||------+
   near -+-- bond wire ----------------- in ---------+---+-- CSA -- csa_out -- shaper -- out --> 2 pF
                                                     |       Cf, Rf
@@ -25,53 +25,68 @@ Positive charge enters `in`, the CSA output steps down and the inverting shaper 
 
 | File | Contents |
 |---|---|
-| `spice/core.spice` | CSA input PMOS and its 1:27 replica, follower PMOS in its own n-well, Cc (30 pF cap_cmim), dummies |
-| `spice/csa.spice` | folding sink, NMOS and PMOS cascodes, Cf, the PMOS feedback resistor Rf and its gate replica |
+| `spice/core.spice` | CSA input PMOS and its 1:27 replica, follower PMOS in its own n-well, Cc (45 pF cap_cmim), dummies. Drawn by `layout/core.py` |
+| `spice/csa.spice` | folding sink, gain-boosted NMOS cascode, PMOS cascode and load with their replica, Cf, the PMOS feedback resistor Rf and its gate replica |
+| `spice/booster.spice` | the NMOS cascode's gain booster: PMOS input pair, NMOS folded cascode, PMOS mirror |
 | `spice/follower.spice` | current source, folded drain-current loop with its NMOS shunt, drain sink, the `fg` bias path |
-| `spice/bias.spice` | unit gates `vbn`, `vbp`, filtered cascode gates, `vbg` from a follower replica |
+| `spice/bias.spice` | unit gates `vbn`, `vbp`, cascode gates from self-cascode replicas, `vbg` from a follower replica |
 | `spice/ota.spice` | single-stage current-mirror OTA with a PMOS input pair in its own n-well |
 | `spice/shaper.spice` | C1 with the pole-zero element, R1, R2 and C2, the baseline shift and the output capacitor |
 | `spice/channel.spice` | the top, which wires the blocks |
 
+The core (input device and replica interdigitated with end dummies, the follower in its own n-well on `bsout`,
+each inside a substrate ring, and Cc as six 7.5 pF plates with their bottom plates on `in`) measures
+287 x 144 um (41,182 um2 in `signoff run signoff/core.toml`), with 1.98 pF of extracted wiring. Its picture is
+`doc/core_layout.png`.
+
 ## Results
 
-All figures below come from `signoff run signoff/channel.toml` on the schematic, with estimated wire loads and
-junction areas. No block is drawn yet, so no figure comes from an extracted layout. The model column of the
-specification is not built yet.
+Every figure below comes from a simulation of the whole channel with the core extracted from its layout (Magic,
+capacitance only) and the other blocks on the schematic, with estimated wire loads and junction areas. The channel
+rows come from `signoff run signoff/channel.toml`, in the clean copy that its fault check simulates, and the last
+row from `signoff run signoff/core.toml`. The model column of the specification is not built yet. Supply current
+and the mismatch run are judged at the corners that their rows name.
 
-| Row | Limit | tt | slow_cold | slow_hot | fast_hot |
-|---|---|---|---|---|---|
-| Gain retention at 270 pF | at least 0.92 (stretch 0.97) | 0.958 | 0.960 | 0.954 | 0.935 |
-| ENC at 270 pF (e- rms) | at most 6000 (stretch 4000) | 4337 | 3569 | 4463 | 5691 |
-| Peaking time (us) | | 0.98 | 1.46 | 1.25 | 0.67 |
-| CSA rise time, 10 to 90% (ns) | at most 80 | 27.8 | 26.3 | 32.9 | 29.1 |
-| CSA phase margin, Cd 0 / 330 pF (deg) | at least 45 | 72.8 / 88.8 | 72.5 / 88.4 | 73.4 / 89.6 | 75.6 / 95.2 |
-| Follower loop phase margin, Cd 0 / 330 pF (deg) | at least 45 | 111.8 / 58.8 | 119.7 / 67.0 | 111.5 / 63.2 | 99.6 / 50.9 |
-| Shaper loop phase margin (deg) | at least 45 | 82.9 | 80.0 | 86.0 | 90.5 |
-| Shaper INL, 10 to 400 fC (% of full scale) | at most 1 | 0.27 | 0.56 | 0.24 | 0.05 |
-| INL with mismatch, 6 samples (%) | at most 1 | | 0.50 to 0.56 | | |
-| Supply current (mA) | at most 4.2 | 2.41 | | | |
-| Start-up, peak 20 ms after the ramp over settled | 0.97 to 1.03 | 0.99999 | 1.0002 | 0.99995 | 1.0000 |
+| Row | Limit | tt | slow_cold | fast_hot | slow_hot_low_rc | fast_hot_low_vdd |
+|---|---|---|---|---|---|---|
+| Gain retention at 270 pF | at least 0.92 (stretch 0.97) | 0.9724 | 0.9722 | 0.9714 | 0.9713 | 0.9714 |
+| ENC at 270 pF (e- rms) | at most 6000 (stretch 4000) | 3659 | 3090 | 4661 | 4385 | 4655 |
+| CSA rise time, 10 to 90% (ns) | at most 80 | 16.6 | 17.0 | 18.6 | 20.0 | 19.6 |
+| CSA phase margin, Cd 0 / 330 pF (deg) | at least 45 | 62.0 / 75.9 | 61.6 / 76.5 | 62.6 / 75.9 | 63.4 / 78.0 | 63.5 / 77.1 |
+| Booster loop phase margin, Cd 0 / 330 pF (deg) | at least 45 | 72.8 / 71.9 | 73.7 / 72.7 | 71.9 / 71.4 | 73.1 / 72.9 | 72.5 / 72.3 |
+| Follower loop phase margin, Cd 0 / 330 pF (deg) | at least 45 | 124.2 / 71.7 | 130.2 / 84.1 | 109.8 / 62.3 | 108.8 / 64.2 | 109.0 / 63.1 |
+| Shaper loop phase margin (deg) | at least 45 | 83.0 | 80.0 | 90.8 | 95.0 | 93.2 |
+| Shaper INL, 10 to 400 fC (% of full scale) | at most 1 | 0.35 | 0.66 | 0.04 | 0.19 | 0.11 |
+| INL with mismatch, 6 samples (%) | at most 1 |  | 0.63 to 0.71 |  |  |  |
+| Supply current (mA) | at most 4.2 | 2.39 |  |  |  |  |
+| Start-up, peak 20 ms after the ramp over settled | 0.97 to 1.03 | 0.9997 | 0.9999 | 0.9999 | 1.0003 | 0.9996 |
+| Retention in the core's own configuration | at least 0.92 | 0.9724 | 0.9722 | 0.9714 | 0.9713 | 0.9714 |
 
 ENC is the integrated output noise of `.noise` over the shaper peak for 100 fC in a 5 ns rectangle, both taken in
-the `noise` bench. Gain at `out` is 0.62 mV/fC at tt (250 mV for 400 fC). The stretch rows for retention and ENC are missed, and the
-model agreement row is open until the model exists. `signoff/pending` lists every open item.
+the `noise` bench. The shaper peaks at 0.66 us (fast_hot) to 1.45 us (slow_cold), 0.98 us at tt. The CSA's loop
+gain at 270 pF and 200 kHz is 39.0 dB (slow_hot_low_rc) to 44.9 dB (slow_cold), and its step at 270 pF overshoots
+by 11% (slow_cold) to 22% (fast_hot). The stretch row for ENC is missed, and the model agreement row is open until
+the model exists. `signoff/pending` lists every open item.
 
 ## Tools and commands
 
-The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest,
-and the sign-off command `signoff`. `signoff` is the project's sign-off. Only a run whose last line is
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Netgen and KLayout for the
+core's extraction, DRC and LVS, Python 3 with numpy, pytest and gdstk, and the sign-off command `signoff`.
+`signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
 | `make` | runs every bench of the whole channel at the typical corner and prints its figures (`CORNER=fast_hot make` for another corner) |
 | `make test` | the unit tests, then `signoff run` on each configuration in `signoff/` |
+| `make layout` | writes the core's layout, `build/gds/core.gds`, and prints its area (`make layout-png` redraws `doc/core_layout.png`) |
+| `make crossings` | every bench at the crossings of the supply, temperature and passive ranges that no locked corner holds, in `build/crossings` (outside CI) |
 | `make sizing` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, the follower's operating points, and the follower and Cc choice, in `build/sizing` |
 
 CI runs `.ci/run`, which installs the Python packages, prints `signoff/pending` and calls `make test`.
 
 ## Documents
 
-- `doc/design_review.rst` keeps the faults found in the plan, with the test or run that covers each.
+- `doc/design_review.rst` keeps the faults found in the plan and in each change of the architecture, with the test
+  or run that covers each.
 - `doc/design_notes.rst` keeps each design failure met on the way, with its cause and fix.
