@@ -175,8 +175,9 @@ Sink gate filter that dropped 19 mV
 No rhigh margin for ``bsout`` held at both ends
    A resistor that moves 25% and -2300 ppm/K could not keep the window at ``slow_hot_low_rc`` and slow_cold at
    once, and the replica NMOS had neither the shunt's length nor its density. The margin is now a 28 kOhm rppd and
-   the replica is at the shunt's L and density. The window keeps 32 mV at ``slow_hot_low_rc`` and 47 mV at
-   slow_cold.
+   the replica is at the shunt's L and density. On the schematic the window kept 32 mV at ``slow_hot_low_rc``
+   and 47 mV at slow_cold. With the extracted core and the booster the lower side keeps only 15 mV at
+   ``slow_hot_low_rc`` (``bsout_low_mv`` in every bench), which is met but thin.
 
 Load and folding device at 8% of the noise
    The follower's output conductance loads ``fd``, so a current injected at ``shuntgate`` reached the output four
@@ -216,3 +217,115 @@ Replica off the common centroid
 Two substrate rings
    One ring around both n-wells left less than the 1.8 um of p-well that NW.b1 asks between wells on different
    nets. Each well has its own ring, and the rings are joined on Metal1.
+
+Crossings and mismatch
+----------------------
+
+``make crossings`` ran every bench of the channel once, outside CI, at the crossings of the supply, temperature and
+passive ranges that the five locked corners do not hold, with the core extracted from its layout. The table gives
+the main figures (``signoff sim benches/crossings.toml``, run folder ``build/crossings``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Retention
+     - ENC (e-)
+     - Rise (ns)
+     - CSA PM 0 / 330 pF (deg)
+     - Loop gain 270 pF, 200 kHz (dB)
+     - Follower PM 330 pF (deg)
+     - INL (%)
+     - Start-up
+   * - ss, 1.08 V, 85 C, high passives
+     - no operating point
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+   * - ss, 1.32 V, -20 C
+     - 0.9726
+     - 3194
+     - 14.1
+     - 60.6 / 74.8
+     - 44.1
+     - 75.0
+     - 0.48
+     - 0.9998
+   * - ff, 1.08 V, -20 C
+     - 0.9727
+     - 3489
+     - 15.3
+     - 61.4 / 75.5
+     - 43.8
+     - 74.7
+     - 0.51
+     - 0.9997
+   * - ff, 1.32 V, 85 C, high passives
+     - 0.9727
+     - 4328
+     - 19.0
+     - 63.2 / 75.8
+     - 42.8
+     - 76.1
+     - 0.20
+     - 0.9995
+   * - tt, 1.08 V, -20 C
+     - 0.9722
+     - 3244
+     - 15.8
+     - 61.5 / 75.9
+     - 43.6
+     - 76.0
+     - 0.60
+     - 0.9999
+   * - tt, 1.32 V, -20 C
+     - 0.9726
+     - 3272
+     - 14.0
+     - 60.7 / 74.8
+     - 44.1
+     - 74.7
+     - 0.42
+     - 0.9996
+   * - tt, 1.08 V, 85 C
+     - 0.9723
+     - 4147
+     - 20.0
+     - 63.6 / 77.6
+     - 41.0
+     - 69.5
+     - 0.25
+     - 0.9996
+   * - tt, 1.32 V, 85 C
+     - 0.9720
+     - 4166
+     - 18.7
+     - 62.6 / 76.1
+     - 41.4
+     - 68.6
+     - 0.15
+     - 0.9996
+
+Every row is met at the seven crossings that ran. The booster loop keeps at least 70.4 degrees, the shaper loop
+79.0, the supply current is at most 2.48 mA, and ``bsout`` stays at least 88 mV above its lower limit.
+
+No operating point at ss, 1.08 V, 85 C with high passives (open)
+   With the extracted core, ngspice's operating point fails at this crossing in every bench (gmin and source
+   stepping both fail). With the schematic core the same crossing converges at sane levels (``in`` 0.671 V,
+   ``fold`` 0.245 V, ``bsout`` 0.794 V, the sink 65 mV and the load 20 mV over their saturation voltages) and the
+   supply row is met (2.40 mA). Two attempts in a scratch copy did not converge either: a thousand iterations for
+   the operating point and for source stepping, and a ``.nodeset`` of ``in``, ``csa_out``, ``fg``, ``bsout``,
+   ``out`` and ``fold`` at the schematic's levels. The crossing stays in ``signoff/pending``.
+
+Mismatch of ``inl`` at every corner
+   Six fixed-seed samples at each locked corner (``signoff sim signoff/channel.toml`` of every bench at the five
+   corners, core extracted) gave 0.32 to 0.38% at tt, 0.63 to 0.71% at slow_cold, 0.024 to 0.059% at fast_hot and
+   0.083 to 0.135% at ``fast_hot_low_vdd``. slow_cold is the worst corner, which the locked row already holds, so no
+   row of our own is added. At ``slow_hot_low_rc`` three samples gave 0.18 to 0.22%. The other three took about
+   6.5 minutes for each transient instead of 30 s, ran past the 30 minute limit of a run, and were still on
+   100 fC after 50 minutes with a 90 minute limit, when they were stopped. Their waveforms up to 50 fC look normal,
+   so this is a slow transient rather than an oscillation, but their INL was not measured.
