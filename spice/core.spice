@@ -41,7 +41,7 @@ XMdfol10 bsout bsout bsout bsout sg13_lv_pmos w=10u l=0.3u ng=1
 * 45 pF rather than 30 pF: the gain from noise current on fg into the input falls from 8.7 to 6.4, the
 * follower's Cg counts 6.7 times instead of 9.3, and Ab rises from 0.924 to 0.945. The worst-corner ENC
 * falls from 5430 to 4820 e-. Twice the follower current buys under 3% more (follower noise search),
-* and 45 pF is what the planned 200 x 200 um core holds beside the devices.
+* and 45 pF keeps the drawn core near the planned 40,000 um2 (287 x 144 um, six plates beside the devices).
 XCc1 fg in cap_cmim w=70.7u l=70.7u
 XCc2 fg in cap_cmim w=70.7u l=70.7u
 XCc3 fg in cap_cmim w=70.7u l=70.7u
