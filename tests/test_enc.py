@@ -4,7 +4,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from model import enc
+from measure import enc
 
 CASES = pathlib.Path(__file__).parent / "cases"
 TAU = 1e-6
@@ -84,7 +84,7 @@ def shaper_pulse(tmp_path, charge=1e-13, start=1e-6):
 
 
 def test_gain_from_pulse(tmp_path):
-    from model.waveform import read
+    from measure.waveform import read
     volts, peaking = enc.volts_per_electron(*read(shaper_pulse(tmp_path)), 1e-13, 1e-6)
     assert volts == pytest.approx(volts_per_electron(), rel=1e-3)
     assert peaking == pytest.approx(TAU, rel=0.01)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model import loopgain
+from measure import loopgain
 
 FREQUENCY = np.logspace(2, 10, 801)
 

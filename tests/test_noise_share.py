@@ -2,7 +2,7 @@ import pathlib
 
 import pytest
 
-from model import noise_share
+from measure import noise_share
 
 CASES = pathlib.Path(__file__).parent / "cases"
 

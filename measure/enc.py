@@ -6,8 +6,8 @@ import sys
 
 import numpy as np
 
-from model.measure import pulse_peak
-from model.waveform import WaveformError, read, read_table
+from measure.pulse import pulse_peak
+from measure.waveform import WaveformError, read, read_table
 
 ELECTRON = 1.602176634e-19
 

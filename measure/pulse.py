@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from model.waveform import WaveformError, read
+from measure.waveform import WaveformError, read
 
 
 def pulse_peak(time, value, start, polarity=1):
@@ -118,7 +118,7 @@ def main(argv=None):
             print(f"inl_pct = {error:.4g}")
             print(f"gain_mv_per_fc = {slope * 1e3:.5g}")
     except (WaveformError, ValueError) as error:
-        print(f"measure: {error}", file=sys.stderr)
+        print(f"pulse: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -13,7 +13,7 @@ import sys
 
 import numpy as np
 
-from model.waveform import read_table
+from measure.waveform import read_table
 
 
 class LoopError(Exception):
