@@ -1,0 +1,101 @@
+#!/usr/bin/env python3
+"""Model bench: the block runs at the corner give the model's parameters, and the model's figures at 270 pF are
+printed beside the transistors' from the channel's own noise, function and rise decks."""
+import argparse
+import os
+import pathlib
+import sys
+
+from measure import enc as noise_enc
+from measure.pulse import pulse_peak, rise
+from measure.waveform import WaveformError, read
+from model import parameters
+from model.channel import Channel
+from model.decks import ROOT, DeckError, simulate
+
+DETECTOR = 270e-12
+AB_FREQUENCY = 160e3
+TEST_CHARGE = 100e-15
+START = 1e-6
+
+
+def transistors(folder, cells, header, netlist):
+    """ENC, retention and CSA rise of the channel on its detector, from the decks that the rows use."""
+    for deck in ("noise", "function", "rise"):
+        simulate(ROOT / "benches" / f"{deck}.spice", folder, cells, header, netlist)
+    frequency, density = noise_enc.read_spectrum(folder / "noise_spectrum.txt")
+    volts, _ = noise_enc.volts_per_electron(*read(folder / "noise_pulse.txt"), TEST_CHARGE, START)
+    with_cd = pulse_peak(*read(folder / "function_cd.txt"), START)[0]
+    without_cd = pulse_peak(*read(folder / "function_cd0.txt"), START)[0]
+    return {
+        "enc_e": noise_enc.enc_electrons(frequency, density, volts),
+        "retention": with_cd / without_cd,
+        "rise_ns": 1e9 * rise(*read(folder / "rise_csa.txt"), START)[0],
+    }
+
+
+def model_figures(channel):
+    enc, shares = channel.enc(DETECTOR, True)
+    figures = {
+        "enc_e": enc,
+        "enc_no_bootstrap_e": channel.enc(DETECTOR, False)[0],
+        "retention": channel.retention(DETECTOR, True),
+        "retention_no_bootstrap": channel.retention(DETECTOR, False),
+        "rise_ns": 1e9 * channel.rise_time(DETECTOR, True),
+        "bootstrap_gain": channel.bootstrap_gain(DETECTOR, AB_FREQUENCY),
+    }
+    return figures, shares
+
+
+def describe(values):
+    """Scalar parameters worth a line of the report."""
+    csa, shaper = values["csa"], values["shaper"]
+    return {
+        "cf_pf": 1e12 * csa["feedback_capacitance"],
+        "rf_mohm": 1e-6 * csa["feedback_resistance"],
+        "cc_pf": 1e12 * values["coupling_capacitance"],
+        "shaper_tau_zero_us": 1e6 * shaper["tau_zero"],
+        "shaper_tau_1_us": 1e6 * shaper["tau_1"],
+        "shaper_tau_2_us": 1e6 * shaper["tau_2"],
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cells", required=True, help="blocks in the netlist, comma-separated")
+    parser.add_argument("--model-only", action="store_true", help="skip the transistors' decks")
+    args = parser.parse_args(argv)
+    try:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"model bench: {missing} is not set; run it through signoff", file=sys.stderr)
+        return 1
+    cells = args.cells.split(",")
+    try:
+        simulate(ROOT / "benches" / "model_blocks.spice", folder, cells, header, netlist)
+        values = parameters.extract(folder)
+        parameters.save(values, folder / "parameters.json")
+        channel = Channel(parameters.load(folder / "parameters.json"))
+        model, shares = model_figures(channel)
+        measured = None if args.model_only else transistors(folder, cells, header, netlist)
+    except (DeckError, parameters.ParameterError, noise_enc.EncError, WaveformError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in describe(values).items():
+        print(f"{name} = {value:.5g}")
+    for name, value in shares.items():
+        print(f"model_{name}_share_pct = {value:.4g}")
+    for name, value in model.items():
+        print(f"{name if name == 'bootstrap_gain' else 'model_' + name} = {value:.5g}")
+    if measured:
+        for name, value in measured.items():
+            print(f"transistor_{name} = {value:.5g}")
+        error = 100 * abs(model["enc_e"] - measured["enc_e"]) / measured["enc_e"]
+        print(f"enc_error_pct = {error:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

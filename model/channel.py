@@ -1,0 +1,234 @@
+"""Small-signal model of the channel on its detector: node equations at in, fg, bsout and the detector's nodes,
+the CSA as open-loop gain A(s) closing through Cf and Rf, the shaper as CR-RC with pole-zero cancellation, and the
+noise of each block as a density at the node where it enters.
+
+With the bootstrap, the follower drives the detector's far node through its output admittance, so the share of the
+input swing that reaches the far side of Cd (Ab) falls with frequency and with Cd. Without it, the far node is held
+at its DC level and Ab = 0.
+"""
+import math
+
+import numpy as np
+
+from measure.enc import rms
+from measure.pulse import pulse_peak, rise
+
+ELECTRON = 1.602176634e-19
+
+# detector and board, as in the bench
+PAD = 1e-12
+BOND_L = 2e-9
+BOND_R = 0.2
+DETECTOR_R = 1e9
+FAR_C = 10e-12
+FAR_R = 10e6
+BOARD_C = 10e-9
+CSI_TAU = 30e-9
+
+# nodes of the equations
+IN, FG, BS, NEAR, BOARD, FAR = range(6)
+NODES = 6
+
+NOISE_BAND = (10.0, 100e6)
+TIME_STEP = 0.25e-9
+WINDOW = 40e-6
+START = 1e-6
+
+
+def interpolate(entry, frequency):
+    """A response table at other frequencies: log magnitude and unwrapped phase, linear in log frequency. Below the
+    table's first point the value is held, and at 0 Hz only its real part is kept."""
+    f = np.asarray(entry["frequency"])
+    values = np.asarray(entry["real"]) + 1j * np.asarray(entry["imag"])
+    x = np.log(np.clip(frequency, f[0], f[-1]))
+    magnitude = np.exp(np.interp(x, np.log(f), np.log(np.abs(values))))
+    phase = np.interp(x, np.log(f), np.unwrap(np.angle(values)))
+    result = magnitude * np.exp(1j * phase)
+    return np.where(frequency == 0, result.real, result)
+
+
+def constant(value):
+    """A response that is the same at every frequency, for known-answer cases."""
+    return {"frequency": [1.0, 1e12], "real": [value.real, value.real] if isinstance(value, complex) else [value] * 2,
+            "imag": [value.imag] * 2 if isinstance(value, complex) else [0.0, 0.0]}
+
+
+class Channel:
+    def __init__(self, parameters):
+        self.p = parameters
+
+    # blocks
+    def gain(self, f):
+        return interpolate(self.p["csa"]["gain"], f)
+
+    def feedback(self, s):
+        csa = self.p["csa"]
+        return 1 / csa["feedback_resistance"] + s * csa["feedback_capacitance"]
+
+    def shaper(self, s):
+        sh = self.p["shaper"]
+        return -sh["gain"] * (1 + s * sh["tau_zero"]) / (
+            (1 + s * sh["tau_1"]) * (1 + s * sh["tau_2"]) * (1 + s * sh["tau_ota"]) ** 2)
+
+    def noise_density(self, name, f):
+        noise = self.p["noise"]
+        return np.interp(np.log(f), np.log(noise["frequency"]), np.asarray(noise[name]))
+
+    # node equations
+    def solve(self, f, cd, bootstrap, sources):
+        """Node voltages for unit sources, one column each. `sources` maps a name to a right-hand side builder,
+        and every source also sees the CSA's series input source `en` through A."""
+        f = np.asarray(f, float)
+        s = 2j * math.pi * f
+        a = self.gain(f)
+        yf = self.feedback(s)
+        follower = self.p["follower"]
+        cc = self.p["coupling_capacitance"]
+
+        y = np.zeros((len(f), NODES, NODES), complex)
+
+        def branch(n1, n2, admittance):
+            y[:, n1, n1] += admittance
+            if n2 is not None:
+                y[:, n2, n2] += admittance
+                y[:, n1, n2] -= admittance
+                y[:, n2, n1] -= admittance
+
+        # CSA: its input device, and Cf with Rf to an output at -A (v(in) + en)
+        y[:, IN, IN] += interpolate(self.p["csa"]["input_admittance"], f) + yf * (1 + a)
+        branch(IN, FG, s * cc)
+
+        # follower two-port at fg and bsout
+        y[:, FG, FG] += interpolate(follower["y_gg"], f)
+        y[:, FG, BS] += interpolate(follower["y_gb"], f)
+        y[:, BS, FG] += interpolate(follower["y_bg"], f)
+        y[:, BS, BS] += interpolate(follower["y_bb"], f)
+
+        # detector and board
+        bond = 1 / (BOND_R + s * BOND_L)
+        branch(IN, None, s * PAD)
+        branch(BS, None, s * PAD)
+        branch(IN, NEAR, bond)
+        branch(BS, BOARD, bond)
+        branch(NEAR, FAR, s * cd + 1 / DETECTOR_R)
+        branch(BOARD, FAR, s * BOARD_C)
+        branch(FAR, None, s * FAR_C)
+        # the far node's bias follows the board side, so its resistor carries (v(far) - v(board)) / R
+        y[:, FAR, FAR] += 1 / FAR_R
+        y[:, FAR, BOARD] -= 1 / FAR_R
+        if not bootstrap:
+            y[:, FAR, :] = 0
+            y[:, FAR, FAR] = 1
+
+        rhs = np.zeros((len(f), NODES, len(sources)), complex)
+        for column, build in enumerate(sources.values()):
+            build(rhs[:, :, column], a, yf)
+        if not bootstrap:
+            rhs[:, FAR, :] = 0
+        voltages = np.linalg.solve(y, rhs)
+        return s, a, voltages
+
+    def outputs(self, f, cd, bootstrap, sources, series=None):
+        """CSA and shaper outputs for each source. `series` names the source that is the CSA's own input voltage."""
+        s, a, v = self.solve(f, cd, bootstrap, sources)
+        names = list(sources)
+        csa_out = np.empty((len(f), len(names)), complex)
+        for column, name in enumerate(names):
+            own = 1.0 if name == series else 0.0
+            csa_out[:, column] = -a * (v[:, IN, column] + own)
+        return csa_out, self.shaper(s)[:, None] * csa_out, v
+
+    # signal
+    @staticmethod
+    def charge_source(rhs, a, yf):
+        rhs[:, NEAR] = 1
+        rhs[:, FAR] = -1
+
+    def signal(self, f, cd, bootstrap):
+        """CSA output and shaper output per ampere of charge current."""
+        csa, out, _ = self.outputs(f, cd, bootstrap, {"charge": self.charge_source})
+        return csa[:, 0], out[:, 0]
+
+    def waveform(self, cd, bootstrap, shape):
+        """Time, CSA output and shaper output for a charge of 1 C arriving at START, by inverse FFT."""
+        count = int(round(WINDOW / TIME_STEP))
+        f = np.fft.rfftfreq(count, TIME_STEP)
+        s = 2j * math.pi * f
+        if shape == "rectangle":
+            width = 5e-9
+            with np.errstate(invalid="ignore", divide="ignore"):
+                current = np.where(f > 0, (1 - np.exp(-s * width)) / (s * width), 1.0)
+        elif shape == "csi":
+            current = 1 / (1 + s * CSI_TAU)
+        else:
+            raise ValueError(shape)
+        current = current * np.exp(-s * START)
+        csa, out = self.signal(f, cd, bootstrap)
+        time = np.arange(count) * TIME_STEP
+        return (time, np.fft.irfft(csa * current, count) / TIME_STEP,
+                np.fft.irfft(out * current, count) / TIME_STEP)
+
+    def peak(self, cd, bootstrap, shape="csi"):
+        time, _, out = self.waveform(cd, bootstrap, shape)
+        return pulse_peak(time, out, START)
+
+    def retention(self, cd, bootstrap=True):
+        return self.peak(cd, bootstrap)[0] / self.peak(0.0, bootstrap)[0]
+
+    def rise_time(self, cd, bootstrap=True):
+        time, csa, _ = self.waveform(cd, bootstrap, "rectangle")
+        return rise(time, csa, START)[0]
+
+    def bootstrap_gain(self, cd, frequency):
+        """Ab = v(far)/v(in), the share of the input swing that reaches the far side of Cd, for a current into in."""
+        def into_input(rhs, a, yf):
+            rhs[:, NEAR] = 1
+        _, _, v = self.outputs(np.array([float(frequency)]), cd, True, {"test": into_input})
+        return abs(v[0, FAR, 0] / v[0, IN, 0])
+
+    # noise
+    def noise_frequency(self):
+        f = np.asarray(self.p["noise"]["frequency"])
+        return f[(f >= NOISE_BAND[0]) & (f <= NOISE_BAND[1])]
+
+    def follower_densities(self, f):
+        """The follower's noise as a source in series with its gate, found from its output short-circuit current.
+        It reaches fg through the follower's own gate admittance, so the fg path's current is taken with fd held."""
+        follower = self.p["follower"]
+        series = self.noise_density("follower_current", f) / np.abs(interpolate(follower["y_bg"], f))
+        return {"follower_series": series}
+
+    def output_noise(self, cd, bootstrap):
+        """Output noise density (V/rtHz) of each block at the shaper output, and their frequencies."""
+        f = self.noise_frequency()
+
+        def current_into(node):
+            def build(rhs, a, yf):
+                rhs[:, node] = 1
+            return build
+
+        def series(rhs, a, yf):
+            rhs[:, IN] = -a * yf
+        def follower_series(rhs, a, yf):
+            rhs[:, FG] = -interpolate(follower["y_gg"], f)
+            rhs[:, BS] = -interpolate(follower["y_bg"], f)
+
+        follower = self.p["follower"]
+        sources = {"csa_series": series, "input_current": current_into(IN), "fg_current": current_into(FG),
+                   "follower_series": follower_series}
+        _, out, _ = self.outputs(f, cd, bootstrap, sources, series="csa_series")
+        densities = self.follower_densities(f)
+        parts = {name: np.abs(out[:, column]) * densities.get(name, self.noise_density(name, f) if name in self.p["noise"] else 0)
+                 for column, name in enumerate(sources)}
+        parts["shaper_series"] = np.abs(self.shaper(2j * math.pi * f)) * self.noise_density("shaper_series", f)
+        return f, parts
+
+    def enc(self, cd, bootstrap=True):
+        """ENC in electrons for the 5 ns test charge, as the noise bench takes it, and each block's share of the
+        output noise power."""
+        f, parts = self.output_noise(cd, bootstrap)
+        total = np.sqrt(sum(density ** 2 for density in parts.values()))
+        volts_per_electron = self.peak(cd, bootstrap, "rectangle")[0] * ELECTRON
+        power = {name: rms(f, density) ** 2 for name, density in parts.items()}
+        shares = {name: 100 * value / sum(power.values()) for name, value in power.items()}
+        return rms(f, total) / volts_per_electron, shares
