@@ -5,7 +5,7 @@ BENCHES = function noise rise csa_loop booster_loop follower_loop shaper_loop in
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all channel sizing crossings pulse layout layout-png unit test signoff clean
+.PHONY: all channel sizing crossings pulse layout layout-png model unit test signoff clean
 
 all: channel
 
@@ -25,6 +25,11 @@ sizing:
 CROSSINGS = slow_hot_high_rc,slow_cold_high_vdd,fast_cold_low_vdd,fast_hot_high_rc,typical_cold_low_vdd,typical_cold_high_vdd,typical_hot_low_vdd,typical_hot_high_vdd
 crossings: benches/csi_pulse.spice layout
 	$(SIGNOFF) sim benches/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# the model's block runs and the transistors' figures at one corner, then its table over Cd in build/model
+model: benches/csi_pulse.spice layout
+	$(SIGNOFF) sim signoff/channel.toml model --corner $(CORNER) --out build/model/$(CORNER)/sim
+	$(PYTHON) -m model.table build/model/$(CORNER)/sim/spec/model/$(CORNER)/parameters.json --out build/model/$(CORNER)
 
 benches/csi_pulse.spice: benches/csi_pulse.py
 	$(PYTHON) benches/csi_pulse.py

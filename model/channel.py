@@ -176,6 +176,7 @@ class Channel:
         return self.peak(cd, bootstrap)[0] / self.peak(0.0, bootstrap)[0]
 
     def rise_time(self, cd, bootstrap=True):
+        """10-90% rise of the CSA output, as the rise bench measures it."""
         time, csa, _ = self.waveform(cd, bootstrap, "rectangle")
         return rise(time, csa, START)[0]
 
