@@ -11,13 +11,7 @@ iboost 0 boost_x dc 0 ac 0
 .include loop_dc.spice
 
 .control
-alter @vboost[acmag] = 1
-alter @iboost[acmag] = 0
-ac dec 20 1 10g
-wrdata booster_v.txt v(boost_x) v(boost_y) i(vboost)
-alter @vboost[acmag] = 0
-alter @iboost[acmag] = 1
-ac dec 20 1 10g
-wrdata booster_i.txt v(boost_x) v(boost_y) i(vboost)
+set loop = booster probe = vboost injector = iboost node_x = boost_x node_y = boost_y
 .endc
+.include tian.spice
 .end

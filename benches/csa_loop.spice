@@ -10,21 +10,36 @@ vout out_y out_x 0
 
 * the row's Cd first, then the other detector sizes
 .control
-set first = 1
-foreach case cd 30p 100p 270p 1n
-  if $first = 0
-    alterparam cdet = $case
-    reset
-  end
-  set first = 0
-  alter @vprobe[acmag] = 1
-  alter @iprobe[acmag] = 0
-  ac dec 20 1 10g
-  wrdata csa_{$case}_v.txt v(fold_x) v(fold_y) i(vprobe)
-  alter @vprobe[acmag] = 0
-  alter @iprobe[acmag] = 1
-  ac dec 20 1 10g
-  wrdata csa_{$case}_i.txt v(fold_x) v(fold_y) i(vprobe)
-end
+set probe = vprobe injector = iprobe node_x = fold_x node_y = fold_y
+set loop = csa_cd
 .endc
+.include tian.spice
+
+.control
+alterparam cdet = 30p
+reset
+set loop = csa_30p
+.endc
+.include tian.spice
+
+.control
+alterparam cdet = 100p
+reset
+set loop = csa_100p
+.endc
+.include tian.spice
+
+.control
+alterparam cdet = 270p
+reset
+set loop = csa_270p
+.endc
+.include tian.spice
+
+.control
+alterparam cdet = 1n
+reset
+set loop = csa_1n
+.endc
+.include tian.spice
 .end

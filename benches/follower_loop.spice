@@ -6,6 +6,8 @@ vfold fold_y fold_x 0
 vout out_y out_x 0
 
 * probe: fd_x is the follower's drain in the core, fd_y the follower block's side
+* Keep the 0 V links vprobe_x and vprobe_y. Without them the operating point still converges, but fg lands
+* up to 0.12 mV elsewhere and the printed DC levels move.
 vprobe_x probe_x fd_x 0
 vprobe probe_y probe_x dc 0 ac 1
 iprobe 0 probe_x dc 0 ac 0
@@ -13,7 +15,7 @@ vprobe_y fd_y probe_y 0
 .include loop_dc.spice
 
 .control
-set loop = follower
+set loop = follower probe = vprobe injector = iprobe node_x = probe_x node_y = probe_y
 .endc
 .include tian.spice
 .end
