@@ -5,7 +5,7 @@ BENCHES = function noise rise csa_loop booster_loop follower_loop shaper_loop in
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all channel sizing crossings pulse layout layout-png unit test signoff clean
+.PHONY: all channel sizing crossings pulse layout layout-png plots unit test signoff clean
 
 all: channel
 
@@ -37,6 +37,20 @@ layout:
 
 layout-png: layout
 	$${PYTHON_EXE:-$(PYTHON)} layout/plot.py build/gds/core.gds doc/core_layout.png
+
+# the datasheet's plots from runs at tt, noise at every corner, a Cd sweep at tt and the model's table.
+# The sweep reaches Cd values that no row is written for (1 nF misses the retention row), so its exit status
+# is ignored, and doc/plots.py requires every point instead.
+PLOTS = build/plots
+MODEL_TABLE ?= build/model/tt/table.csv
+CD_SWEEP = cdet=30e-12,100e-12,270e-12,330e-12,1e-9
+plots: benches/csi_pulse.spice layout
+	$(SIGNOFF) sim signoff/channel.toml function --corner tt -j 1 --out $(PLOTS)/function
+	$(SIGNOFF) sim signoff/channel.toml rise --corner tt -j 1 --out $(PLOTS)/rise
+	$(SIGNOFF) sim signoff/channel.toml noise -j 1 --out $(PLOTS)/noise
+	-$(SIGNOFF) sim signoff/channel.toml function --corner tt --at $(CD_SWEEP) -j 1 --out $(PLOTS)/function_cd
+	-$(SIGNOFF) sim signoff/channel.toml noise --corner tt --at $(CD_SWEEP) -j 1 --out $(PLOTS)/noise_cd
+	$(PYTHON) doc/plots.py --runs $(PLOTS) --model $(MODEL_TABLE) --out doc
 
 unit:
 	$(PYTHON) -m pytest -q tests
