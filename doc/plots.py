@@ -147,10 +147,13 @@ def read_model(path):
         words = line.split(",")
         if len(words) != len(MODEL_HEADER):
             raise PlotError(f"{path}: data line {number}: expected {len(MODEL_HEADER)} columns, found {len(words)}")
-        cd, bootstrap, retention, rise_ns, enc = (number_of(word, f"{path}: data line {number}") for word in words)
+        # the rise time is nan where the model finds no settled step, and it is not plotted
+        where = f"{path}: data line {number}"
+        cd, bootstrap, retention, enc = (number_of(words[k], where) for k in (0, 1, 2, 4))
+        rise_ns = float("nan") if words[3].strip() == "nan" else number_of(words[3], where)
         if bootstrap not in (0, 1):
             raise PlotError(f"{path}: data line {number}: bootstrap must be 0 or 1")
-        if retention <= 0 or rise_ns <= 0 or enc <= 0:
+        if retention <= 0 or not rise_ns > 0 and not math.isnan(rise_ns) or enc <= 0:
             raise PlotError(f"{path}: data line {number}: retention, rise time and ENC must be positive")
         key = (int(bootstrap), round(cd, 6))
         if key in rows:
