@@ -329,3 +329,43 @@ Mismatch of ``inl`` at every corner
    6.5 minutes for each transient instead of 30 s, ran past the 30 minute limit of a run, and were still on
    100 fC after 50 minutes with a 90 minute limit, when they were stopped. Their waveforms up to 50 fC look normal,
    so this is a slow transient rather than an oscillation, but their INL was not measured.
+
+Model
+-----
+
+Noise plots named by a shared counter
+   ngspice numbers ``.noise`` plots with the same counter as the AC plots before them, so after three AC runs the
+   first spectrum was ``noise3``, not ``noise1``, and the block deck wrote no CSA noise. Every spectrum is now
+   read with ``setplot previous`` right after its ``.noise``.
+
+Shaper fit above 2 MHz
+   CR-RC with a single OTA pole fitted the shaper's AC response with a worst log error of 1.7, because the OTA's
+   loop adds about 20 degrees more lag at 1 MHz than one pole gives. A double pole fits within 0.05 up to 2 MHz
+   (time constants 3.63, 0.82 and 0.95 us and 29 ns at tt). Above 3 MHz the fit falls faster than the circuit,
+   which still passes 10 to 40 nV/rtHz to the output there. That tail is most of the model's 12 to 16% shortfall
+   in ENC. A feedthrough zero did not fit better.
+
+Follower noise counted twice
+   The first model took the follower's noise from the current into a held ``bsout`` and the ``fg`` path's noise
+   from the current into a held ``fg``, as independent sources, and gave 8672 e- at tt against 3659 e- from the
+   ``noise`` bench. Above 3 kHz the current into the held ``fg`` is the follower's own noise coming back through
+   its gate admittance, so the follower's noise now enters in series with its gate, which carries it to both
+   ports. Subtracting the follower's part from the held ``fg`` left nothing of the ``fg`` path in band (3042 e-).
+   The ``fg`` path is now taken with ``fd`` held too, so the follower's channel noise runs between the ``fd`` and
+   ``bsout`` holders. That gave 3185 e-, and referring the shaper's noise through its fitted response gave
+   3201 e-, 12.5% under the transistors.
+
+Ab taken with the charge at the far node
+   Ab read 0.80 at 160 kHz and did not change with Cd, because the charge source also pushes current into the far
+   node. Ab is v(far)/v(in) for a current into ``in`` alone, which gives 0.954 at 270 pF.
+
+Retention held by the board's capacitor
+   The known-answer case of an ideal CSA kept only 0.974 at 270 pF with the bootstrap. The charge leaves through
+   the far node, which reaches the follower only through Cbs, so Cd/(Cd + Cbs) of it flows back through Cd. The
+   transistors' 0.9724 at tt is that share and little else. The test now checks that share, and the case without
+   the bootstrap checks full retention.
+
+No rise time at 1 nF without the bootstrap
+   The 10 to 90% measure extrapolates the settled step from 0.3 and 0.6 us after the charge. At 1 nF without the
+   bootstrap the CSA output is still rising there, the extrapolated step lies above the peak and no 90% crossing
+   exists. The model's table gives nan for that point rather than a figure from a different definition.

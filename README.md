@@ -43,9 +43,10 @@ each inside a substrate ring, and Cc as six 7.5 pF plates with their bottom plat
 
 Every figure below comes from a simulation of the whole channel with the core extracted from its layout (Magic,
 capacitance only) and the other blocks on the schematic, with estimated wire loads and junction areas. The channel
-rows come from `signoff run signoff/channel.toml` and the last row from `signoff run signoff/core.toml`, both in
-`bash .ci/run` on a clean clone, which took 18.8 minutes on 8 cores. The model column of the specification is not built yet. Supply current
-and the mismatch run are judged at the corners that their rows name.
+rows come from `signoff run signoff/channel.toml` and the core's own retention from `signoff run signoff/core.toml`, both in
+`bash .ci/run` on a clean clone. The model rows come from the `model` bench of the same configuration, which runs
+the block benches at each corner, fits the model and compares it with the channel's own decks. Supply current,
+the mismatch run and the model's agreement are judged at the corners that their rows name.
 
 | Row | Limit | tt | slow_cold | fast_hot | slow_hot_low_rc | fast_hot_low_vdd |
 |---|---|---|---|---|---|---|
@@ -61,17 +62,22 @@ and the mismatch run are judged at the corners that their rows name.
 | Supply current (mA) | at most 4.2 | 2.39 |  |  |  |  |
 | Start-up, peak 20 ms after the ramp over settled | 0.97 to 1.03 | 0.9997 | 0.9999 | 0.9999 | 1.0003 | 0.9996 |
 | Retention in the core's own configuration | at least 0.92 | 0.9724 | 0.9722 | 0.9714 | 0.9713 | 0.9714 |
+| Model ENC against the transistors' (%) | at most 15 at tt | 12.5 | 13.1 | 14.1 | 15.6 | 14.1 |
+| Model Ab at 270 pF and 160 kHz | at least 0.90 | 0.954 | 0.954 | 0.952 | 0.950 | 0.951 |
 
 ENC is the integrated output noise of `.noise` over the shaper peak for 100 fC in a 5 ns rectangle, both taken in
 the `noise` bench. The shaper peaks at 0.66 us (fast_hot) to 1.45 us (slow_cold), 0.98 us at tt. The CSA's loop
 gain at 270 pF and 200 kHz is 39.0 dB (slow_hot_low_rc) to 44.9 dB (slow_cold), and its step at 270 pF overshoots
-by 11% (slow_cold) to 22% (fast_hot). The stretch row for ENC is missed, and the model agreement row is open until
-the model exists. `signoff/pending` lists every open item.
+by 11% (slow_cold) to 22% (fast_hot). The stretch row for ENC is missed. `signoff/pending` lists every open item.
+The datasheet, `doc/datasheet.rst`, gives every figure with its source, the model's table over Cd, the main
+curves, what the move to 1.2 V changed, the largest DC input current and signal rate, and the departures from the
+specification's description.
 
 ## Tools and commands
 
 The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Netgen and KLayout for the
-core's extraction, DRC and LVS, Python 3 with numpy, pytest and gdstk, and the sign-off command `signoff`.
+core's extraction, DRC and LVS, Python 3 with numpy, scipy, matplotlib, pytest and gdstk, and the sign-off
+command `signoff`.
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list.
 
@@ -81,12 +87,15 @@ that everything that failed is on the pending list.
 | `make test` | the unit tests, then `signoff run` on each configuration in `signoff/` |
 | `make layout` | writes the core's layout, `build/gds/core.gds`, and prints its area (`make layout-png` redraws `doc/core_layout.png`) |
 | `make crossings` | every bench at the crossings of the supply, temperature and passive ranges that no locked corner holds, in `build/crossings` (outside CI) |
+| `make model` | the model's block runs and the transistors' figures at tt, then the model's table of retention, rise time and ENC over Cd (0, 30, 100, 270, 330 pF and 1 nF) with and without the bootstrap, in `build/model/tt` (`make model CORNER=fast_hot` for another corner) |
+| `make plots` | the runs behind the datasheet's plots and the plots themselves, in `doc/` (after `make model`) |
 | `make sizing` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, the follower's operating points, and the follower and Cc choice, in `build/sizing` |
 
 CI runs `.ci/run`, which installs the Python packages, prints `signoff/pending` and calls `make test`.
 
 ## Documents
 
+- `doc/datasheet.rst` is the channel's datasheet.
 - `doc/design_review.rst` keeps the faults found in the plan and in each change of the architecture, with the test
   or run that covers each.
 - `doc/design_notes.rst` keeps each design failure met on the way, with its cause and fix.
