@@ -194,20 +194,26 @@ def shaper_pulse(runs, out):
     curves = [("Cd = 0 pF", read_wave(folder, "function_cd0.txt", 3e-6), "-"),
               ("Cd = 270 pF", read_wave(folder, "function_cd.txt", 3e-6), "--")]
 
-    source = "signoff sim function --corner tt, extracted core"
+    waveforms(curves, (0.2e-6, 3e-6), 1e6, "Time after the charge (µs)", "Shaper output over baseline (mV)",
+              f"Shaper output, 100 fC CsI pulse, tt (retention {retention:.4f})", out / "shaper_pulse.png",
+              "signoff sim function --corner tt, extracted core")
+
+
+def waveforms(curves, span, time_scale, xlabel, ylabel, title, path, source):
+    """Each curve over its baseline at the charge's arrival, from span[0] before it to span[1] after it."""
     fig = figure(source)
     axes = fig.add_subplot()
     for label, (time, value), style in curves:
-        window = (time >= CHARGE_AT - 0.2e-6) & (time <= CHARGE_AT + 3e-6)
+        window = (time >= CHARGE_AT - span[0]) & (time <= CHARGE_AT + span[1])
         baseline = np.interp(CHARGE_AT, time, value)
-        axes.plot((time[window] - CHARGE_AT) * 1e6, (value[window] - baseline) * 1e3, style, label=label)
-    axes.set_xlabel("Time after the charge (µs)")
-    axes.set_ylabel("Shaper output over baseline (mV)")
-    axes.set_title(f"Shaper output, 100 fC CsI pulse, tt (retention {retention:.4f})")
+        axes.plot((time[window] - CHARGE_AT) * time_scale, (value[window] - baseline) * 1e3, style, label=label)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
     axes.grid(alpha=0.3)
     axes.legend()
     fig.tight_layout()
-    save(fig, out / "shaper_pulse.png", source)
+    save(fig, path, source)
 
 
 def csa_step(runs, out):
@@ -220,20 +226,8 @@ def csa_step(runs, out):
     curves = [(f"Cd = 0 pF, rise {rise_cd0:.3g} ns", read_wave(folder, "rise_csa_cd0.txt", 300e-9), "-"),
               (f"Cd = 270 pF, rise {rise_ns:.3g} ns", read_wave(folder, "rise_csa.txt", 300e-9), "--")]
 
-    source = "signoff sim rise --corner tt, extracted core"
-    fig = figure(source)
-    axes = fig.add_subplot()
-    for label, (time, value), style in curves:
-        window = (time >= CHARGE_AT - 20e-9) & (time <= CHARGE_AT + 300e-9)
-        baseline = np.interp(CHARGE_AT, time, value)
-        axes.plot((time[window] - CHARGE_AT) * 1e9, (value[window] - baseline) * 1e3, style, label=label)
-    axes.set_xlabel("Time after the charge starts (ns)")
-    axes.set_ylabel("CSA output change (mV)")
-    axes.set_title("CSA output, 100 fC in 5 ns, tt")
-    axes.grid(alpha=0.3)
-    axes.legend()
-    fig.tight_layout()
-    save(fig, out / "csa_step.png", source)
+    waveforms(curves, (20e-9, 300e-9), 1e9, "Time after the charge starts (ns)", "CSA output change (mV)",
+              "CSA output, 100 fC in 5 ns, tt", out / "csa_step.png", "signoff sim rise --corner tt, extracted core")
 
 
 def noise_shares(runs, out):
