@@ -319,7 +319,12 @@ No operating point at ss, 1.08 V, 85 C with high passives (open)
    ``fold`` 0.245 V, ``bsout`` 0.794 V, the sink 65 mV and the load 20 mV over their saturation voltages) and the
    supply row is met (2.40 mA). Two attempts in a scratch copy did not converge either: a thousand iterations for
    the operating point and for source stepping, and a ``.nodeset`` of ``in``, ``csa_out``, ``fg``, ``bsout``,
-   ``out`` and ``fold`` at the schematic's levels. The crossing stays in ``signoff/pending``.
+   ``out`` and ``fold`` at the schematic's levels. A third attempt replaced the operating point by ngspice's
+   pseudo-transient one alone (``optran 0 0 0 100n 100u 0``) in a scratch copy of ``supply``. It converged, but to
+   a dead state: the booster's output at 11 mV, ``fold`` at 1.08 V, ``csa_out`` at 1.07 V, ``out`` at 64 mV and
+   0.53 mA from the supply. So at this crossing the extracted channel has a state in which the booster holds the
+   NMOS cascode off, and the start-up bench has not been run there. The crossing stays in ``signoff/pending`` with
+   the three attempts.
 
 Mismatch of ``inl`` at every corner
    Six fixed-seed samples at each locked corner (``signoff sim signoff/channel.toml`` of every bench at the five
