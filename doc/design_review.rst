@@ -30,7 +30,8 @@ Findings on the plan
        points (``sizing/follower_noise.py``): 4000/0.3 um at 1 mA, Cg 6.4 pF, Cc 30 pF. The larger Cc lowers the
        gain from noise current on ``fg`` from 12.8 to 8.7 and keeps Cg under Cc/4.
      - ``noise`` prints ``enc_e`` and the follower's share of the output noise power at every corner (85% at tt,
-       90% at fast_hot). ``make sizing`` prints the search.
+       90% at fast_hot). ``make sizing`` prints the search. The ``model`` bench prints the model's breakdown at every
+       corner, with the follower's series noise and the ``fg`` path apart (67% and 9% of the power at tt).
    * - R2
      - The untrimmed rhigh and cap_cmim spread the peaking time from about 0.6 us to 1.5 us, and series noise grows
        at the short end, so a budget made at 1 us misses fast_hot.
