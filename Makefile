@@ -5,7 +5,7 @@ BENCHES = function noise rise csa_loop booster_loop follower_loop shaper_loop in
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all channel sizing crossings pulse layout layout-png unit test signoff clean
+.PHONY: all channel sizing crossings input-range pulse layout layout-png unit test signoff clean
 
 all: channel
 
@@ -25,6 +25,20 @@ sizing:
 CROSSINGS = slow_hot_high_rc,slow_cold_high_vdd,fast_cold_low_vdd,fast_hot_high_rc,typical_cold_low_vdd,typical_cold_high_vdd,typical_hot_low_vdd,typical_hot_high_vdd
 crossings: benches/csi_pulse.spice layout
 	$(SIGNOFF) sim benches/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# largest DC input current and pulse rate at every locked corner, outside CI; table in build/input_range
+LOCKED = tt,slow_cold,fast_hot,slow_hot_low_rc,fast_hot_low_vdd
+CURRENTS = 0,10n,20n,30n,50n,-10n,-20n,-30n,-50n
+RATES = 50k,100k,150k,200k
+CURRENT_RUN = $(SIGNOFF) sim benches/input_range.toml input_current -j 1 --corner $(LOCKED) --at idc=$(CURRENTS) --out build/input_range/current
+RATE_RUN = $(SIGNOFF) sim benches/input_range.toml input_rate -j 1 --corner $(LOCKED) --at rate=$(RATES) --out build/input_range/rate
+input-range: benches/csi_pulse.spice layout
+	@mkdir -p build/input_range
+	$(CURRENT_RUN) | tee build/input_range/current.log
+	$(RATE_RUN) | tee build/input_range/rate.log
+	$(PYTHON) -m measure.input_range --current-log build/input_range/current.log --rate-log build/input_range/rate.log \
+		--corners $(LOCKED) --currents $(CURRENTS) --rates $(RATES) \
+		--command "$(CURRENT_RUN)" --command "$(RATE_RUN)" --out build/input_range/table.md
 
 benches/csi_pulse.spice: benches/csi_pulse.py
 	$(PYTHON) benches/csi_pulse.py
