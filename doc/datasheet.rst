@@ -454,7 +454,46 @@ The bootstrap buffer's noise
 DC input current and signal rate
 --------------------------------
 
-.. include:: input_range.rst
+The Rf pseudo-resistor carries any DC current into the input, the APD's dark current as well as the mean
+signal current, so its range sets both limits. A current is held when the 100 fC and 400 fC peaks stay within 2%
+of their values without it and every saturation margin that the benches print stays positive. A rate is held
+when the last of a train of evenly spaced 400 fC pulses stays within 2% of the first. The figures come from
+``make input-range`` (benches ``input_current`` and ``input_rate`` of ``benches/input_range.toml``, extracted
+core), over the currents 0, 10, 20, 30 and 50 nA of each sign and the rates 50, 100, 150 and 200 kHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Current, signal's sign (nA)
+     - Current, other sign (nA)
+     - 400 fC rate (kHz)
+   * - tt
+     - 50 or more
+     - 50 or more
+     - 150
+   * - slow_cold
+     - 20
+     - 20
+     - 100
+   * - fast_hot
+     - 50 or more
+     - 10
+     - 200 or more
+   * - slow_hot_low_rc
+     - 30
+     - 30
+     - 100
+   * - fast_hot_low_vdd
+     - 50 or more
+     - 10
+     - 200 or more
+
+So the channel holds 20 nA of either sign down to 10 nA at the fast corners, and 100 kHz of full-scale pulses,
+at every corner. In the signal's direction the cold and slow corners end where Rf leaves its range (at 30 nA the
+CSA output falls to 0.06 V at slow_cold). In the other direction the fast corners end on the PMOS cascode's
+margin, which goes 12 to 13 mV negative at 20 nA while the peaks move by no more than 0.6% out to 50 nA. The plan
+asked for 50 nA of range, which slow_cold and slow_hot_low_rc miss.
 
 Departures from the specification's description
 -----------------------------------------------
