@@ -489,7 +489,7 @@ core), over the currents 0, 10, 20, 30 and 50 nA of each sign and the rates 50, 
      - 10
      - 200 or more
 
-So the channel holds 20 nA of either sign down to 10 nA at the fast corners, and 100 kHz of full-scale pulses,
+So at every corner the channel holds 20 nA in the signal's direction, 10 nA in the other and 100 kHz of full-scale pulses,
 at every corner. In the signal's direction the cold and slow corners end where Rf leaves its range (at 30 nA the
 CSA output falls to 0.06 V at slow_cold). In the other direction the fast corners end on the PMOS cascode's
 margin, which goes 12 to 13 mV negative at 20 nA while the peaks move by no more than 0.6% out to 50 nA. The plan
