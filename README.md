@@ -89,6 +89,7 @@ that everything that failed is on the pending list.
 | `make crossings` | every bench at the crossings of the supply, temperature and passive ranges that no locked corner holds, in `build/crossings` (outside CI) |
 | `make model` | the model's block runs and the transistors' figures at tt, then the model's table of retention, rise time and ENC over Cd (0, 30, 100, 270, 330 pF and 1 nF) with and without the bootstrap, in `build/model/tt` (`make model CORNER=fast_hot` for another corner) |
 | `make plots` | the runs behind the datasheet's plots and the plots themselves, in `doc/` (after `make model`) |
+| `make input-range` | the largest DC input current of each sign and the largest 400 fC pulse rate that the channel holds at every locked corner, in `build/input_range` (outside CI) |
 | `make sizing` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, the follower's operating points, and the follower and Cc choice, in `build/sizing` |
 
 CI runs `.ci/run`, which installs the Python packages, prints `signoff/pending` and calls `make test`.
