@@ -47,12 +47,6 @@ def interpolate(entry, frequency):
     return np.where(frequency == 0, result.real, result)
 
 
-def constant(value):
-    """A response that is the same at every frequency, for known-answer cases."""
-    return {"frequency": [1.0, 1e12], "real": [value.real, value.real] if isinstance(value, complex) else [value] * 2,
-            "imag": [value.imag] * 2 if isinstance(value, complex) else [0.0, 0.0]}
-
-
 class Channel:
     def __init__(self, parameters):
         self.p = parameters
@@ -192,13 +186,6 @@ class Channel:
         f = np.asarray(self.p["noise"]["frequency"])
         return f[(f >= NOISE_BAND[0]) & (f <= NOISE_BAND[1])]
 
-    def follower_densities(self, f):
-        """The follower's noise as a source in series with its gate, found from its output short-circuit current.
-        It reaches fg through the follower's own gate admittance, so the fg path's current is taken with fd held."""
-        follower = self.p["follower"]
-        series = self.noise_density("follower_current", f) / np.abs(interpolate(follower["y_bg"], f))
-        return {"follower_series": series}
-
     def output_noise(self, cd, bootstrap):
         """Output noise density (V/rtHz) of each block at the shaper output, and their frequencies."""
         f = self.noise_frequency()
@@ -210,6 +197,7 @@ class Channel:
 
         def series(rhs, a, yf):
             rhs[:, IN] = -a * yf
+
         def follower_series(rhs, a, yf):
             rhs[:, FG] = -interpolate(follower["y_gg"], f)
             rhs[:, BS] = -interpolate(follower["y_bg"], f)
@@ -218,9 +206,12 @@ class Channel:
         sources = {"csa_series": series, "input_current": current_into(IN), "fg_current": current_into(FG),
                    "follower_series": follower_series}
         _, out, _ = self.outputs(f, cd, bootstrap, sources, series="csa_series")
-        densities = self.follower_densities(f)
-        parts = {name: np.abs(out[:, column]) * densities.get(name, self.noise_density(name, f) if name in self.p["noise"] else 0)
-                 for column, name in enumerate(sources)}
+        # The follower's noise sits in series with its gate, found from its output short-circuit current, and
+        # reaches fg through its own gate admittance, so the fg path's current is taken with fd held.
+        densities = {name: self.noise_density(name, f) for name in ("csa_series", "input_current", "fg_current")}
+        densities["follower_series"] = (self.noise_density("follower_current", f)
+                                        / np.abs(interpolate(follower["y_bg"], f)))
+        parts = {name: np.abs(out[:, column]) * densities[name] for column, name in enumerate(sources)}
         parts["shaper_series"] = np.abs(self.shaper(2j * math.pi * f)) * self.noise_density("shaper_series", f)
         return f, parts
 
