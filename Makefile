@@ -4,8 +4,9 @@ CORNER ?= tt
 BENCHES = function noise rise csa_loop booster_loop follower_loop shaper_loop inl supply startup
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+JOBS ?= 8
 
-.PHONY: all channel sizing crossings input-range pulse layout layout-png model plots unit test signoff clean
+.PHONY: all channel sizing crossings inl-mismatch input-range pulse layout layout-png model plots unit test signoff clean
 
 all: channel
 
@@ -23,8 +24,12 @@ sizing:
 
 # every bench at the crossings of the ranges that no locked corner holds, outside CI; table in build/crossings
 CROSSINGS = slow_hot_high_rc,slow_cold_high_vdd,fast_cold_low_vdd,fast_hot_high_rc,typical_cold_low_vdd,typical_cold_high_vdd,typical_hot_low_vdd,typical_hot_high_vdd
+# The second run repeats the start-up with a 1 ms supply ramp. Both run even when the first misses a row.
 crossings: benches/csi_pulse.spice layout
-	$(SIGNOFF) sim benches/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
+	@status=0; \
+	$(SIGNOFF) sim benches/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings || status=1; \
+	$(SIGNOFF) sim benches/crossings.toml startup --corner $(CROSSINGS) --samples 0 --at tramp=1e-3 -j $(JOBS) --out build/crossings_ramp_1ms || status=1; \
+	exit $$status
 
 # the model's block runs and the transistors' figures at one corner, then its table over Cd in build/model
 model: benches/csi_pulse.spice layout
@@ -44,6 +49,10 @@ input-range: benches/csi_pulse.spice layout
 	$(PYTHON) -m measure.input_range --current-log build/input_range/current.log --rate-log build/input_range/rate.log \
 		--corners $(LOCKED) --currents $(CURRENTS) --rates $(RATES) \
 		--command "$(CURRENT_RUN)" --command "$(RATE_RUN)" --out build/input_range/table.md
+
+# six mismatch samples of inl at every locked corner, outside CI; table in build/inl_mismatch
+inl-mismatch: benches/csi_pulse.spice layout
+	$(SIGNOFF) sim signoff/channel.toml inl --corner $(LOCKED) --samples 6 -j $(JOBS) --out build/inl_mismatch
 
 benches/csi_pulse.spice: benches/csi_pulse.py
 	$(PYTHON) benches/csi_pulse.py
