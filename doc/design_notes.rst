@@ -374,3 +374,47 @@ No rise time at 1 nF without the bootstrap
    The 10 to 90% measure extrapolates the settled step from 0.3 and 0.6 us after the charge. At 1 nF without the
    bootstrap the CSA output is still rising there, the extrapolated step lies above the peak and no 90% crossing
    exists. The model's table gives nan for that point rather than a figure from a different definition.
+
+Solver
+------
+
+These come from ngspice runs of decks taken from ``signoff sim`` run folders of ``inl`` (core extracted from its
+layout), cut to one 10 fC transient, with ``rusage`` after it. A probe runs the transient to 1.2 us, which covers
+the operating point and the pulse's first step. Each run prints the fill-in of the sparse matrix.
+
+Mismatch samples thirteen times slower
+   At ``slow_hot_low_rc`` samples 1, 3 and 4 reach 160,000 fill-in entries against 650 to 1,400 for every other
+   run, with the same time points and iterations. The factorization then takes nearly all of the run (one
+   transient 82 s normally, 7 to 15 minutes so). The extracted core writes the input device, the follower and
+   their dummies as 680 single-finger instances on a few nets, and the sparse solver's reordering, which picks
+   pivots by value, sometimes takes one of those nets early and fills the matrix among all its devices (400
+   squared is 160,000).
+
+No pivot threshold cures it
+   The solver's relative pivot threshold (``pivrel``, 1e-3 by default) moves the problem to other samples
+   rather than removing it. Probes of the six samples at ``slow_hot_low_rc`` and of sample 1 at slow_cold gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - ``pivrel``
+        - samples with about 160,000 fill-in entries
+      * - 1e-3 (default)
+        - ``slow_hot_low_rc`` 1, 3 and 4
+      * - 1e-2
+        - slow_cold 1 (whole ``inl`` run of that sample 7 minutes a transient instead of 1.5)
+      * - 1e-4
+        - none of these seven, but in probes of the six samples at every other corner fast_hot 5 and
+          ``fast_hot_low_vdd`` 3 (84,000)
+      * - 1e-5
+        - ``slow_hot_low_rc`` 1
+
+   So 1e-2, which cured the first three, would have put the ``inl_mismatch`` row of CI (slow_cold, six samples)
+   into a run of about 50 minutes. Where the run is normal the threshold does not move the figures: the six
+   slow_cold samples of ``inl`` gave 0.6316 to 0.7067% with 1e-4 and 0.6316 to 0.7064% with the default, each
+   sample within 0.0003%.
+
+KLU fails operating points
+   KLU orders the matrix from its structure alone, and none of the four samples above filled its matrix with it.
+   But its operating point failed at nominal slow_cold ("Too many iterations without convergence") and took
+   gmin stepping in sample 2, so it is not used.
