@@ -71,7 +71,7 @@ noise v(csa_out) vhold_in dec 20 10 100meg 1
 setplot previous
 wrdata model_noise_csa.txt onoise_spectrum
 
-* csa_out held: the shaper alone, then the noise currents into in and bsout
+* csa_out held: the shaper alone, then the noise currents into in, bsout and fg
 alterparam hold_out = 1
 reset
 alter @vhold_out[acmag] = 1
@@ -87,6 +87,18 @@ wrdata model_noise_in.txt onoise_spectrum
 noise v(sense_bs) vhold_bs dec 20 10 100meg 1
 setplot previous
 wrdata model_noise_bs.txt onoise_spectrum
+noise v(sense_fg) vhold_fg dec 20 10 100meg 1
+setplot previous
+wrdata model_noise_fg.txt onoise_spectrum
+
+* fg and bsout carry the follower's noise together. Their difference gives the real part of the correlation,
+* and with bsout itself, which is i(vhold_bs)/(s 1F) across its holder, the imaginary part.
+noise v(sense_fg, sense_bs) vhold_fg dec 20 10 100meg 1
+setplot previous
+wrdata model_noise_fg_difference.txt onoise_spectrum
+noise v(sense_fg, bsout) vhold_fg dec 20 10 100meg 1
+setplot previous
+wrdata model_noise_fg_quadrature.txt onoise_spectrum
 
 * the fg path alone
 * With fd held as well, the follower's channel noise runs between the fd and bsout holders and no longer
@@ -95,6 +107,6 @@ alterparam hold_fd = 1
 reset
 noise v(sense_fg) vhold_fg dec 20 10 100meg 1
 setplot previous
-wrdata model_noise_fg.txt onoise_spectrum
+wrdata model_noise_fg_path.txt onoise_spectrum
 .endc
 .end

@@ -1,16 +1,18 @@
 #!/usr/bin/env python3
-"""Model bench: the block runs at the corner give the model's parameters, and the model's figures at 270 pF are
-printed beside the transistors' from the channel's own noise, function and rise decks."""
+"""Model bench: the block runs at the corner give the model's parameters and its figures at 270 pF. Without
+--model-only the transistors' figures from the channel's own noise, function and rise decks are printed beside them."""
 import argparse
 import os
 import pathlib
 import sys
 
+import numpy as np
+
 from measure import enc as noise_enc
 from measure.pulse import pulse_peak, rise
 from measure.waveform import WaveformError, read
 from model import parameters
-from model.channel import Channel
+from model.channel import Channel, interpolate
 from model.decks import ROOT, DeckError, simulate
 
 DETECTOR = 270e-12
@@ -49,14 +51,25 @@ def model_figures(channel):
 
 def describe(values):
     """Scalar parameters worth a line of the report."""
-    csa, shaper = values["csa"], values["shaper"]
+    csa, shaper, follower, noise = values["csa"], values["shaper"], values["follower"], values["noise"]
+    frequency = np.array([AB_FREQUENCY])
+    y_bg = interpolate(follower["y_bg"], frequency)[0]
+    y_bb = interpolate(follower["y_bb"], frequency)[0]
+    density = {name: np.interp(np.log(AB_FREQUENCY), np.log(noise["frequency"]), noise[name])
+               for name in ("csa_series", "follower_current", "fg_path_current")}
     return {
         "cf_pf": 1e12 * csa["feedback_capacitance"],
         "rf_mohm": 1e-6 * csa["feedback_resistance"],
         "cc_pf": 1e12 * values["coupling_capacitance"],
         "shaper_tau_zero_us": 1e6 * shaper["tau_zero"],
-        "shaper_tau_1_us": 1e6 * shaper["tau_1"],
-        "shaper_tau_2_us": 1e6 * shaper["tau_2"],
+        "shaper_tau_1_us": 1e6 * max(shaper["tau_1"], shaper["tau_2"]),
+        "shaper_tau_2_us": 1e6 * min(shaper["tau_1"], shaper["tau_2"]),
+        "csa_gain_160k": abs(interpolate(csa["gain"], frequency)[0]),
+        "follower_gain": abs(y_bg / y_bb),
+        "follower_gm_ms": 1e3 * abs(y_bg),
+        "follower_noise_160k_nv": 1e9 * density["follower_current"] / abs(y_bg),
+        "csa_noise_160k_nv": 1e9 * density["csa_series"],
+        "fg_path_noise_160k_fa": 1e15 * density["fg_path_current"],
     }
 
 

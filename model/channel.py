@@ -1,6 +1,6 @@
 """Small-signal model of the channel on its detector: node equations at in, fg, bsout and the detector's nodes,
-the CSA as open-loop gain A(s) closing through Cf and Rf, the shaper as CR-RC with pole-zero cancellation, and the
-noise of each block as a density at the node where it enters.
+the CSA as open-loop gain A(f) closing through Cf and Rf, the shaper as its measured response from csa_out to out,
+and the noise of each block as a density at the node where it enters.
 
 With the bootstrap, the follower drives the detector's far node through its output admittance, so the share of the
 input swing that reaches the far side of Cd (Ab) falls with frequency and with Cd. Without it, the far node is held
@@ -59,10 +59,8 @@ class Channel:
         csa = self.p["csa"]
         return 1 / csa["feedback_resistance"] + s * csa["feedback_capacitance"]
 
-    def shaper(self, s):
-        sh = self.p["shaper"]
-        return -sh["gain"] * (1 + s * sh["tau_zero"]) / (
-            (1 + s * sh["tau_1"]) * (1 + s * sh["tau_2"]) * (1 + s * sh["tau_ota"]) ** 2)
+    def shaper(self, f):
+        return interpolate(self.p["shaper"]["response"], f)
 
     def noise_density(self, name, f):
         noise = self.p["noise"]
@@ -130,7 +128,7 @@ class Channel:
         for column, name in enumerate(names):
             own = 1.0 if name == series else 0.0
             csa_out[:, column] = -a * (v[:, IN, column] + own)
-        return csa_out, self.shaper(s)[:, None] * csa_out, v
+        return csa_out, self.shaper(f)[:, None] * csa_out, v
 
     # signal
     @staticmethod
@@ -198,21 +196,26 @@ class Channel:
         def series(rhs, a, yf):
             rhs[:, IN] = -a * yf
 
-        def follower_series(rhs, a, yf):
-            rhs[:, FG] = -interpolate(follower["y_gg"], f)
-            rhs[:, BS] = -interpolate(follower["y_bg"], f)
+        # The follower's noise enters fg and bsout together: b at bsout with the correlated part c b at fg,
+        # and the rest of the fg current on its own.
+        follower = self.noise_density("follower_current", f) ** 2
+        cross = self.noise_density("follower_cross_real", f) + 1j * self.noise_density("follower_cross_imag", f)
+        with np.errstate(invalid="ignore", divide="ignore"):
+            correlated = np.where(follower > 0, cross / follower, 0)
+        alone = np.maximum(self.noise_density("fg_current", f) ** 2 - np.abs(correlated) ** 2 * follower, 0)
 
-        follower = self.p["follower"]
+        def follower_pair(rhs, a, yf):
+            rhs[:, FG] = correlated
+            rhs[:, BS] = 1
+
         sources = {"csa_series": series, "input_current": current_into(IN), "fg_current": current_into(FG),
-                   "follower_series": follower_series}
+                   "follower": follower_pair}
         _, out, _ = self.outputs(f, cd, bootstrap, sources, series="csa_series")
-        # The follower's noise sits in series with its gate, found from its output short-circuit current, and
-        # reaches fg through its own gate admittance, so the fg path's current is taken with fd held.
-        densities = {name: self.noise_density(name, f) for name in ("csa_series", "input_current", "fg_current")}
-        densities["follower_series"] = (self.noise_density("follower_current", f)
-                                        / np.abs(interpolate(follower["y_bg"], f)))
+        densities = {name: self.noise_density(name, f) for name in ("csa_series", "input_current")}
+        densities["fg_current"] = np.sqrt(alone)
+        densities["follower"] = np.sqrt(follower)
         parts = {name: np.abs(out[:, column]) * densities[name] for column, name in enumerate(sources)}
-        parts["shaper_series"] = np.abs(self.shaper(2j * math.pi * f)) * self.noise_density("shaper_series", f)
+        parts["shaper_series"] = np.abs(self.shaper(f)) * self.noise_density("shaper_series", f)
         return f, parts
 
     def enc(self, cd, bootstrap=True):

@@ -2,8 +2,9 @@
 
 Each held node of that deck is driven in turn, so the runs give the blocks' admittances at in, fg and bsout, the
 CSA's open-loop gain, the feedback pair and the shaper, and the noise runs give the densities that the blocks put
-into those nodes. Responses that have no few-pole form (the boosted CSA, the follower with its own loop) are kept
-as tables over frequency; the feedback pair, Cc and the shaper are fitted to their closed forms.
+into those nodes. The CSA's gain, the follower's admittances and the shaper's response are kept as tables over
+frequency. The feedback pair and Cc are taken in the mid band, and the shaper's time constants come from a CR-RC fit
+that is only reported.
 """
 import json
 import math
@@ -15,12 +16,12 @@ from scipy.optimize import least_squares
 from measure.waveform import WaveformError, read_table
 
 DRIVES = ("in", "fg", "bs", "out")
-NOISES = ("csa", "shaper", "in", "fg", "bs")
+NOISES = ("csa", "shaper", "in", "fg", "bs", "fg_difference", "fg_quadrature", "fg_path")
 MID_BAND = (1e3, 1e6)                  # where Cf, Cc and the input capacitance are flat
 SHAPER_BAND = (1e1, 3e6)               # above it the shaper's own feedthrough takes over
 SHAPER_JUDGED = (1e1, 2e6)
 SHAPER_TOLERANCE = 0.08                 # worst log error of the fit
-VERSION = 1
+VERSION = 2
 
 
 class ParameterError(Exception):
@@ -78,6 +79,16 @@ def fit_shaper(frequency, response):
     return dict(zip(names, np.exp(result.x))), worst
 
 
+def cross_spectrum(frequency, fg, bs, difference, quadrature):
+    """Real and imaginary parts of the cross-spectrum of the noise currents g into fg and b into bsout, from the
+    densities of g, b, g - b and g - b/s (b/s being bsout across its 1 F holder). The follower drives both nodes
+    from the same devices, so the model needs the correlation as well as the two densities."""
+    omega = 2 * math.pi * np.asarray(frequency)
+    real = (fg ** 2 + bs ** 2 - difference ** 2) / 2
+    imag = (quadrature ** 2 - fg ** 2 - (bs / omega) ** 2) * omega / 2
+    return real, imag
+
+
 def table(frequency, values):
     return {"frequency": frequency.tolist(), "real": values.real.tolist(), "imag": values.imag.tolist()}
 
@@ -125,14 +136,18 @@ def extract(folder):
             raise ParameterError(f"model_noise_{name}.txt has other frequencies than model_noise_csa.txt")
         densities[name] = density
     magnitude = lambda values: np.exp(np.interp(np.log(noise_frequency), np.log(frequency), np.log(np.abs(values))))
+    cross_real, cross_imag = cross_spectrum(noise_frequency, densities["fg"], densities["bs"],
+                                            densities["fg_difference"], densities["fg_quadrature"])
     noise = {
         "frequency": noise_frequency.tolist(),
         "csa_series": (densities["csa"] / magnitude(gain)).tolist(),
-        "shaper_series": (densities["shaper"] / np.abs(shaper_response(2j * math.pi * noise_frequency,
-                                                                       **shaper))).tolist(),
+        "shaper_series": (densities["shaper"] / magnitude(shaper_out)).tolist(),
         "input_current": densities["in"].tolist(),
         "fg_current": densities["fg"].tolist(),
+        "fg_path_current": densities["fg_path"].tolist(),
         "follower_current": densities["bs"].tolist(),
+        "follower_cross_real": cross_real.tolist(),
+        "follower_cross_imag": cross_imag.tolist(),
     }
 
     return {
@@ -150,7 +165,7 @@ def extract(folder):
             "y_bg": table(frequency, -i_bs_g),
             "y_bb": table(frequency, -i_bs_b),
         },
-        "shaper": shaper | {"fit_log_error": shaper_error},
+        "shaper": shaper | {"fit_log_error": shaper_error, "response": table(frequency, shaper_out)},
         "noise": noise,
     }
 
@@ -179,11 +194,12 @@ def check(parameters, path="parameters"):
         scalars = [parameters["csa"]["feedback_capacitance"], parameters["csa"]["feedback_resistance"],
                    parameters["coupling_capacitance"]]
         scalars += [parameters["shaper"][key] for key in ("gain", "tau_zero", "tau_1", "tau_2", "tau_ota")]
-        tables = [parameters["csa"]["gain"], parameters["csa"]["input_admittance"]]
+        tables = [parameters["csa"]["gain"], parameters["csa"]["input_admittance"], parameters["shaper"]["response"]]
         tables += [parameters["follower"][key] for key in ("y_gg", "y_gb", "y_bg", "y_bb")]
         noise = parameters["noise"]
         curves = [noise[key] for key in ("csa_series", "shaper_series", "input_current", "fg_current",
-                                         "follower_current")]
+                                         "fg_path_current", "follower_current")]
+        cross = [noise[key] for key in ("follower_cross_real", "follower_cross_imag")]
     except (KeyError, TypeError) as error:
         raise ParameterError(f"{path}: missing entry {error}") from None
     for value in scalars:
@@ -200,3 +216,7 @@ def check(parameters, path="parameters"):
         curve = np.asarray(curve, float)
         if len(curve) != len(frequency) or len(curve) < 10 or np.any(~np.isfinite(curve)) or np.any(curve < 0):
             raise ParameterError(f"{path}: a noise density is short, negative or non-finite")
+    for curve in cross:
+        curve = np.asarray(curve, float)
+        if len(curve) != len(frequency) or np.any(~np.isfinite(curve)):
+            raise ParameterError(f"{path}: the follower's cross-spectrum is short or non-finite")

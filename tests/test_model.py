@@ -10,6 +10,8 @@ from model.channel import Channel
 ELECTRON = 1.602176634e-19
 CRRC = math.e / math.sqrt(8)            # ENC factor of CR-RC for white noise, equal time constants
 GRID = np.logspace(0, 10, 201)
+FG_NOISE = 30e-15                       # A/rtHz into fg and bsout, of similar weight at the output
+BS_NOISE = 200e-12
 NOISE_GRID = np.logspace(1, 8, 141)
 
 
@@ -22,7 +24,8 @@ def build(gain=1e6, cin=100e-12, cf=1e-12, rf=1e9, cc=1e-18, gm=0.1, cg=1e-12, t
     """Parameters of a textbook channel: flat open-loop gain, ideal follower, CR-RC with exact cancellation."""
     s = 2j * math.pi * GRID
     densities = {"csa_series": 0.0, "shaper_series": 0.0, "input_current": 0.0, "fg_current": 0.0,
-                 "follower_current": 0.0} | (noise or {})
+                 "fg_path_current": 0.0, "follower_current": 0.0, "follower_cross_real": 0.0, "follower_cross_imag": 0.0} | (noise or {})
+    shaper = {"gain": 1.0, "tau_zero": rf * cf, "tau_1": tau, "tau_2": tau, "tau_ota": 1e-11}
     return {
         "version": parameters.VERSION,
         "csa": {"gain": response(gain), "input_admittance": response(s * cin), "feedback_capacitance": cf,
@@ -30,7 +33,7 @@ def build(gain=1e6, cin=100e-12, cf=1e-12, rf=1e9, cc=1e-18, gm=0.1, cg=1e-12, t
         "coupling_capacitance": cc,
         "follower": {"y_gg": response(1e-9 + s * (cg + 2e-12)), "y_gb": response(-s * cg), "y_bg": response(-gm - s * cg),
                      "y_bb": response(gm + s * cg)},
-        "shaper": {"gain": 1.0, "tau_zero": rf * cf, "tau_1": tau, "tau_2": tau, "tau_ota": 1e-11},
+        "shaper": shaper | {"response": response(parameters.shaper_response(s, **shaper))},
         "noise": {"frequency": NOISE_GRID.tolist()}
         | {name: [value] * len(NOISE_GRID) for name, value in densities.items()},
     }
@@ -98,6 +101,46 @@ def test_series_noise_grows_with_the_detector_and_the_bootstrap_removes_it():
     model = Channel(build(gain=1e5, cf=2e-12, cc=45e-12, gm=0.3, noise={"csa_series": 1e-9}))
     assert model.enc(270e-12, False)[0] > 2 * model.enc(30e-12, False)[0]
     assert model.enc(270e-12, True)[0] < 0.5 * model.enc(270e-12, False)[0]
+
+
+def test_shaper_is_its_measured_response():
+    values = build()
+    doubled = build()
+    doubled["shaper"]["response"] = response(2 * np.asarray(values["shaper"]["response"]["real"])
+                                             + 2j * np.asarray(values["shaper"]["response"]["imag"]))
+    peak = Channel(values).peak(270e-12, True)[0]
+    assert peak > 0
+    assert Channel(doubled).peak(270e-12, True)[0] == pytest.approx(2 * peak, rel=1e-6)
+
+
+def follower_noise_enc(fg=0.0, bs=0.0, cross=0j):
+    noise = {"fg_current": fg, "follower_current": bs, "follower_cross_real": cross.real,
+             "follower_cross_imag": cross.imag}
+    return Channel(build(gain=1e5, cf=2e-12, cc=45e-12, gm=0.3, noise=noise)).enc(270e-12, True)[0]
+
+
+def test_follower_noise_adds_with_its_correlation():
+    fg, bs = FG_NOISE, BS_NOISE
+    apart = follower_noise_enc(fg, bs)
+    assert apart == pytest.approx(math.hypot(follower_noise_enc(fg=fg), follower_noise_enc(bs=bs)), rel=1e-6)
+    # fully correlated with either sign: the powers average to the uncorrelated sum
+    for phase in (1, 1j):
+        plus, minus = follower_noise_enc(fg, bs, phase * fg * bs), follower_noise_enc(fg, bs, -phase * fg * bs)
+        assert plus ** 2 + minus ** 2 == pytest.approx(2 * apart ** 2, rel=1e-6)
+    # the two paths reach the output in quadrature
+    assert plus > 1.2 * apart > 1.4 * minus
+
+
+def test_cross_spectrum_from_the_sums():
+    frequency = np.logspace(1, 8, 30)
+    fg = 3e-14 * (1 + 0.5j)
+    bs = 2e-12 * np.sqrt(frequency) * np.exp(1j * np.log(frequency))
+    omega = 2 * math.pi * frequency
+    real, imag = parameters.cross_spectrum(frequency, np.abs(fg) * np.ones_like(frequency), np.abs(bs),
+                                           np.abs(fg - bs), np.abs(fg - bs / (1j * omega)))
+    expected = fg * np.conj(bs)
+    assert real == pytest.approx(expected.real, rel=1e-6, abs=1e-34)
+    assert imag == pytest.approx(expected.imag, rel=1e-6, abs=1e-34)
 
 
 def test_shaper_fit_finds_its_time_constants():
