@@ -1,10 +1,10 @@
 """Block parameters of the channel model, taken from the runs of benches/model_blocks.spice at one corner.
 
 Each held node of that deck is driven in turn, so the runs give the blocks' admittances at in, fg and bsout, the
-CSA's open-loop gain, the feedback pair and the shaper, and the noise runs give the densities that the blocks put
-into those nodes. The CSA's gain, the follower's admittances and the shaper's response are kept as tables over
-frequency. The feedback pair and Cc are taken in the mid band, and the shaper's time constants come from a CR-RC fit
-that is only reported.
+CSA's open-loop gain, the feedback pair and the shaper. The noise runs give the densities that the blocks put into
+those nodes, and the cross-spectrum of the follower's currents into fg and bsout. The CSA's gain, the follower's
+admittances and the shaper's response are kept as tables over frequency. The feedback pair and Cc are taken in the
+mid band, and the shaper's time constants come from a CR-RC fit that is only reported.
 """
 import json
 import math
