@@ -5,7 +5,7 @@ BENCHES = function noise rise csa_loop booster_loop follower_loop shaper_loop in
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all channel sizing crossings input-range pulse layout layout-png model plots unit test signoff clean
+.PHONY: all channel sizing crossings input-range pulse layout layout-png model model-agreement datasheet plots unit test signoff clean
 
 all: channel
 
@@ -30,6 +30,20 @@ crossings: benches/csi_pulse.spice layout
 model: benches/csi_pulse.spice layout
 	$(SIGNOFF) sim signoff/channel.toml model --corner $(CORNER) --out build/model/$(CORNER)/sim
 	$(PYTHON) -m model.table build/model/$(CORNER)/sim/spec/model/$(CORNER)/parameters.json --out build/model/$(CORNER)
+
+# the model's ENC against the transistors' at every locked corner, outside CI (the row holds tt alone);
+# table in build/model/agreement/spec, and in the datasheet through make datasheet
+JOBS ?= 1
+model-agreement: benches/csi_pulse.spice layout
+	$(SIGNOFF) sim signoff/channel.toml model --corner $(LOCKED) -j $(JOBS) --out build/model/agreement
+
+# the datasheet's tables from a run, with the agreement and core runs when they are there
+RUN ?= build/signoff/channel
+RUNS ?= channel=$(RUN) \
+	$(if $(wildcard build/model/agreement/spec/values.csv),agreement=build/model/agreement) \
+	$(if $(wildcard build/signoff/core/spec/values.csv),core=build/signoff/core)
+datasheet:
+	$(PYTHON) doc/tables.py $(addprefix --run ,$(RUNS)) --config signoff/channel.toml --config signoff/core.toml --out doc/tables
 
 # largest DC input current and pulse rate at every locked corner, outside CI; table in build/input_range
 LOCKED = tt,slow_cold,fast_hot,slow_hot_low_rc,fast_hot_low_vdd
