@@ -28,208 +28,31 @@ shunt holds its current, so its gain from ``fg`` to ``bsout`` is 0.987 to 0.990 
 Ports
 -----
 
-.. list-table::
-   :header-rows: 1
+.. include:: tables/ports.rst
 
-   * - Port
-     - Kind
-     - DC level at tt
-     - Note
-   * - ``vdd``
-     - supply
-     - 1.2 V (1.08 to 1.32 V)
-     - 2.39 mA at tt
-   * - ``vss``
-     - supply
-     - 0 V
-     - also the substrate
-   * - ``iref``
-     - input
-     - about 0.6 V
-     - 10 uA into the pin from the board
-   * - ``in``
-     - input
-     - 0.802 V
-     - CSA input, to the APD through the bond wire
-   * - ``bsout``
-     - output
-     - 0.778 V
-     - follower output, to the far node through Cbs
-   * - ``out``
-     - output
-     - 0.522 V (baseline)
-     - positive pulses, 400 fC full scale, 2 pF load
-
-The DC levels come from ``signoff sim signoff/channel.toml csa_loop --corner tt`` on the extracted core.
+The DC levels are those that the ``csa_loop`` bench prints at tt, and the supply current is the ``supply``
+bench's, each from the run named beside it (runs in the Results section).
 
 Results
 -------
 
-The transistor figures come from ``signoff run signoff/channel.toml`` in ``bash .ci/run`` on a clean clone of
-commit 2e8d097, with the core extracted from its layout (Magic, capacitance only) and the other blocks on the
-schematic with estimated wire loads. No circuit or bench deck that these rows use has changed since. The model
-figures come from ``signoff sim signoff/channel.toml model`` at the five corners on the same netlists, which also
-repeated the transistors' ENC, retention and rise time to the last printed digit.
+Every table of figures in this datasheet is written by ``make datasheet`` (``doc/tables.py``) from the folders of
+signoff runs: the rows that ``signoff run`` or ``signoff sim`` judged, from the run's ``spec/values.csv``, and the
+figures that the same run's benches printed beside them. Each line names its run and its source. Extraction means
+the whole channel with the core extracted from its layout (Magic, capacitance only) and the other blocks on the
+schematic with estimated wire loads. Schematic means every block on its schematic. Model means the model of the
+next section, with its parameters from the block runs of the same run. "not run" marks a corner that the run did
+not reach, and an empty cell a corner that the row does not name.
 
-.. list-table::
-   :header-rows: 1
+.. include:: tables/results.rst
 
-   * - Figure
-     - Source
-     - Limit
-     - tt
-     - slow_cold
-     - fast_hot
-     - slow_hot_low_rc
-     - fast_hot_low_vdd
-   * - Gain retention at 270 pF
-     - extracted
-     - >= 0.92
-     - 0.9724
-     - 0.9722
-     - 0.9714
-     - 0.9713
-     - 0.9714
-   * - Gain retention at 270 pF
-     - model
-     -
-     - 0.9725
-     - 0.9728
-     - 0.9713
-     - 0.9713
-     - 0.9713
-   * - Gain retention, no bootstrap
-     - model
-     -
-     - 0.9637
-     - 0.9754
-     - 0.9312
-     - 0.9327
-     - 0.9309
-   * - ENC at 270 pF (e- rms)
-     - extracted
-     - <= 6000
-     - 3659
-     - 3090
-     - 4661
-     - 4385
-     - 4655
-   * - ENC at 270 pF (e- rms)
-     - model
-     -
-     - 3201
-     - 2686
-     - 4003
-     - 3701
-     - 4001
-   * - ENC, no bootstrap (e- rms)
-     - model
-     -
-     - 4893
-     - 4252
-     - 5741
-     - 5950
-     - 5831
-   * - Model ENC against extracted (%)
-     - model
-     - <= 15 (tt)
-     - 12.5
-     - 13.1
-     - 14.1
-     - 15.6
-     - 14.1
-   * - CSA rise at 270 pF (ns)
-     - extracted
-     - <= 80
-     - 16.6
-     - 17.0
-     - 18.6
-     - 20.0
-     - 19.6
-   * - CSA rise at 270 pF (ns)
-     - model
-     -
-     - 16.5
-     - 16.6
-     - 18.6
-     - 19.9
-     - 19.5
-   * - Ab at 270 pF and 160 kHz
-     - model
-     - >= 0.90
-     - 0.954
-     - 0.954
-     - 0.952
-     - 0.950
-     - 0.951
-   * - CSA phase margin, Cd 0 / 330 pF (deg)
-     - extracted
-     - >= 45
-     - 62.0/75.9 61.6/76.5
-     - 62.6/75.9 63.4/78.0
-     - 63.5/77.1
-     -
-     -
-   * - Booster margin, Cd 0 / 330 pF (deg)
-     - extracted
-     - >= 45
-     - 72.8/71.9 73.7/72.7
-     - 71.9/71.4 73.1/72.9
-     - 72.5/72.3
-     -
-     -
-   * - Follower margin, Cd 0 / 330 pF (deg)
-     - extracted
-     - >= 45
-     - 124/71.7
-     - 130/84.1
-     - 110/62.3
-     - 109/64.2
-     - 109/63.1
-   * - Shaper loop phase margin (deg)
-     - extracted
-     - >= 45
-     - 83.0
-     - 80.0
-     - 90.8
-     - 95.0
-     - 93.2
-   * - Shaper INL, 10 to 400 fC (%)
-     - extracted
-     - <= 1
-     - 0.35
-     - 0.66
-     - 0.04
-     - 0.19
-     - 0.11
-   * - Shaper peaking time (us)
-     - extracted
-     - 0.98
-     - 1.45
-     - 0.66
-     - 0.71
-     - 0.68
-     -
-   * - Supply current (mA)
-     - extracted
-     - <= 4.2
-     - 2.39
-     -
-     -
-     -
-     -
-   * - Start-up, peak after ramp over settled
-     - extracted
-     - 0.97-1.03
-     - 0.9997
-     - 0.9999
-     - 0.9999
-     - 1.0003
-     - 0.9996
+The runs behind the tables:
 
-With six fixed-seed mismatch samples the INL at slow_cold is 0.63 to 0.71%. The stretch rows are ENC at most
-4000 e- (missed at fast_hot, slow_hot_low_rc and fast_hot_low_vdd) and retention at least 0.97 (met). The core
-configuration, ``signoff run signoff/core.toml``, has DRC and LVS clean and an area of 41,182 um2 (287 x 144 um).
+.. include:: tables/runs.rst
+
+The stretch rows are ENC at most 4000 e- (missed at fast_hot, slow_hot_low_rc and fast_hot_low_vdd) and retention
+at least 0.97 (met). The core configuration, ``signoff run signoff/core.toml``, has DRC and LVS clean and an
+area of 41,182 um2 (287 x 144 um).
 
 The shaper is untrimmed, so its peaking time follows rhigh and cap_cmim from 0.66 us (fast_hot) to 1.45 us
 (slow_cold). ENC is the integrated output noise of ``.noise`` from 10 Hz to 100 MHz over the shaper's peak for
@@ -272,139 +95,34 @@ The model
 The model (package ``model``) holds the channel as node equations at ``in``, ``fg``, ``bsout`` and the detector's
 near, board and far nodes. The CSA is its open-loop gain A(f) closing through Cf and Rf onto an input admittance,
 the follower a two-port at ``fg`` and ``bsout`` whose output admittance drives Cd, Cc joins ``in`` and ``fg``, and
-the shaper is CR-RC with pole-zero cancellation and the OTA's loop as a double pole. Noise enters as the CSA's
-series density, the parallel current into ``in`` (Rf and gate current), the follower's density in series with its
-gate, the current of the ``fg`` path and the shaper's series density, each with its white and 1/f parts as
-measured. Without the bootstrap the far node is held at its DC level, so Ab = 0.
+the shaper is its measured response from ``csa_out`` to ``out``, taken like A(f) with its 2 pF load. Noise enters
+as the CSA's series density, the parallel current into ``in`` (Rf and gate current), the follower's noise as a
+pair of correlated currents into ``fg`` and ``bsout``, the rest of the ``fg`` current, and the shaper's series
+density, each with its white and 1/f parts as measured. Without the bootstrap the far node is held at its DC
+level, so Ab = 0.
 
 Every parameter comes from ``benches/model_blocks.spice`` at the corner, where ``in``, ``fg``, ``bsout``,
 ``csa_out`` and ``fd`` can each be held at AC ground or driven through 1 F. Driving each node in turn gives the
-admittances, A(f) and the shaper. The noise runs give the current that each held node carries. The ``fg`` path is
-taken with ``fd`` held as well, because with ``fd`` free the follower's own noise reaches ``fg`` through its Cgd
-and would be counted twice. The model bench (``signoff sim signoff/channel.toml model``) runs those block runs,
-the model, and the channel's own ``noise``, ``function`` and ``rise`` decks in one command.
+admittances, A(f) and the shaper. The noise runs give the current that each held node carries. The follower
+drives ``fg`` (through its Cgd and the Miller effect of ``fd``) and ``bsout`` from the same devices, so the deck
+also takes the noise of the difference of the two holder currents and of the ``fg`` current against ``bsout``
+itself, which is the ``bsout`` current over s times 1 F. These give the real and imaginary parts of their
+cross-spectrum. The ``fg`` path alone, with ``fd`` held as well, is printed as a parameter. The CR-RC fit of the
+shaper (a double pole for the OTA's loop) is kept only to report its time constants.
 
-Parameters at the five corners (same runs as the results):
+Two benches run the model. ``model_blocks`` runs the block deck and the model at every corner and holds the
+bootstrap row. ``model`` adds the channel's own ``noise``, ``function`` and ``rise`` decks and prints the model's
+ENC error against them, which the specification holds at tt. ``make model-agreement`` runs it at every locked
+corner.
 
-.. list-table::
-   :header-rows: 1
+Parameters at the five corners, from the block runs of the ``model_blocks`` bench:
 
-   * - Parameter
-     - tt
-     - slow_cold
-     - fast_hot
-     - slow_hot_low_rc
-     - fast_hot_low_vdd
-   * - Cf (pF)
-     - 2.00
-     - 2.20
-     - 1.80
-     - 1.80
-     - 1.80
-   * - Rf (MOhm)
-     - 1.75
-     - 2.99
-     - 1.67
-     - 3.13
-     - 1.79
-   * - Cc (pF)
-     - 45.1
-     - 49.6
-     - 40.6
-     - 40.6
-     - 40.6
-   * - CSA open-loop gain at 160 kHz
-     - 1891
-     - 2271
-     - 1486
-     - 1500
-     - 1467
-   * - Follower gain, fg to bsout
-     - 0.989
-     - 0.987
-     - 0.990
-     - 0.988
-     - 0.989
-   * - Follower transconductance (mS)
-     - 321
-     - 213
-     - 262
-     - 213
-     - 233
-   * - Follower noise at 160 kHz (nV/rtHz)
-     - 1.97
-     - 1.75
-     - 2.29
-     - 2.39
-     - 2.30
-   * - CSA series noise at 160 kHz (nV/rtHz)
-     - 3.11
-     - 2.75
-     - 3.63
-     - 3.82
-     - 3.69
-   * - Shaper zero, poles (us)
-     - 3.63, 0.82, 0.95
-     - 6.74, 1.52, 1.19
-     - 3.18, 0.57, 0.57
-     - 5.90, 0.60, 0.60
-     - 3.40, 0.58, 0.58
+.. include:: tables/parameters.rst
 
 The follower's transconductance is its own gm raised by its drain-current loop, so its output admittance into
-Cd keeps Ab above 0.95 up to several megahertz. The model's table at tt (``make model``, from the tt run above):
+Cd keeps Ab above 0.95 up to several megahertz. The model's table at tt, from the parameters of the same runs:
 
-.. list-table::
-   :header-rows: 1
-
-   * - Cd
-     - Retention
-     - Rise (ns)
-     - ENC (e-)
-     - Retention, no boot.
-     - Rise, no boot. (ns)
-     - ENC, no boot. (e-)
-   * - 0
-     - 1.0000
-     - 5.24
-     - 1483
-     - 1.0000
-     - 8.31
-     - 1494
-   * - 30 pF
-     - 0.9969
-     - 6.16
-     - 1527
-     - 0.9959
-     - 13.4
-     - 1653
-   * - 100 pF
-     - 0.9896
-     - 9.12
-     - 1839
-     - 0.9865
-     - 27.1
-     - 2402
-   * - 270 pF
-     - 0.9725
-     - 16.5
-     - 3201
-     - 0.9636
-     - 67.3
-     - 4893
-   * - 330 pF
-     - 0.9666
-     - 19.0
-     - 3760
-     - 0.9557
-     - 82.0
-     - 5826
-   * - 1 nF
-     - 0.9050
-     - 40.4
-     - 10493
-     - 0.8706
-     - no step
-     - 16405
+.. include:: tables/model_cd.rst
 
 Without the bootstrap a 1 nF detector has not settled to a step before Rf starts to discharge Cf, so no 10 to 90%
 rise is given. The transistor points at tt (``make plots``) are 0.9970, 0.9897, 0.9724, 0.9664 and 0.9041 for
@@ -416,9 +134,9 @@ ideal CSA the model keeps 0.9737 with the bootstrap and 1.0000 without it. Witho
 loads the CSA input, which costs 3.6% of the gain at tt and 7% at the hot corners, and the CSA's series noise on
 Cd raises ENC by half.
 
-The model's ENC is 12 to 16% under the transistors' at every corner. Two simplifications account for most of it.
-The CR-RC fit of the shaper holds to 2 MHz and falls faster above it, where the transistors' output still has
-10 to 40 nV/rtHz, and the block noise sources are taken as uncorrelated.
+The model's ENC lies 0.5 to 2.1% over the transistors' at the five corners (results table). Until the follower's
+two noise currents were taken with their correlation the model read 12 to 15% low, and the shaper's measured
+response in place of its fit moved it by under 1%.
 
 The move to 1.2 V
 -----------------
@@ -446,10 +164,11 @@ The follower's body effect
 The bootstrap buffer's noise
    The follower's noise is the known weakness of the circuit, and at 1.2 V there is no room to degenerate it. Its
    noise reaches the input on more than the whole Cd, because its gate capacitance (75 pF from ``fg`` to ``bsout``
-   at 100 kHz in the block run at tt, Miller effect of its drain included) is bootstrapped for signal but not for its own noise. It is 67 to 83% of the output noise
-   power in the model and, with the ``fg`` path, 81% (tt) and 87% (fast_hot) in the transistors' shares. We sized the follower and
-   Cc together against white and 1/f noise and raised Cc to 45 pF (below). The ``fg`` path adds 2 to 16% in the
-   model, highest at the hot corners where the follower's gate current is largest.
+   at 100 kHz in the block run at tt, Miller effect of its drain included) is bootstrapped for signal but not for its own
+   noise. It is 71 to 85% of the output noise power in the model and, with the ``fg`` path, 81% (tt) and 87%
+   (fast_hot) in the transistors' shares. We sized the follower and Cc together against white and 1/f noise and
+   raised Cc to 45 pF (below). The rest of the ``fg`` current adds 4 to 13% in the model, highest at the hot
+   corners where the follower's gate current is largest.
 
 DC input current and signal rate
 --------------------------------

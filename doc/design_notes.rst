@@ -374,3 +374,147 @@ No rise time at 1 nF without the bootstrap
    The 10 to 90% measure extrapolates the settled step from 0.3 and 0.6 us after the charge. At 1 nF without the
    bootstrap the CSA output is still rising there, the extrapolated step lies above the peak and no 90% crossing
    exists. The model's table gives nan for that point rather than a figure from a different definition.
+
+Model ENC 12 to 15% low from the follower's noise, not the shaper
+   The model's ENC was 12.5% under the transistors' at tt (3201 against 3659 e-) and 12.9 to 14.5% under at the
+   other corners (``signoff sim signoff/channel.toml model`` at the five corners, extracted core). The shaper's
+   measured response in place of its CR-RC fit moved it by under 1% (3224 e- at tt), so the fit's tail above
+   2 MHz was not the cause, as the note on the shaper fit above had assumed. The output spectra agreed within 1%
+   below 1 kHz and above 30 MHz but the model was 13% low in amplitude from 30 kHz to 3 MHz, where the follower
+   dominates: its device and block carried 81% of 0.376 mV rms at the transistors' output against 76% of
+   0.329 mV in the model. The model took the follower's noise as a source in series with its gate, which fixes
+   the current it puts into ``fg`` at y_gg/y_bg of the current into ``bsout``. The follower reaches ``fg``
+   through its Cgd and the Miller effect of ``fd`` instead, and the two currents reach the CSA input in
+   quadrature, so their correlation sets the sum. The block deck now also takes the noise of
+   v(sense_fg, sense_bs) and v(sense_fg, bsout), which give the real and imaginary parts of the cross-spectrum of
+   the ``fg`` and ``bsout`` currents, and the model injects the follower's noise as that correlated pair with the
+   rest of the ``fg`` current on its own. This gave 3702 e- at tt (1.2% over), 3155 e- at slow_cold (2.1% over)
+   and 4686 e- at fast_hot (0.5% over) from scratch runs of the new block deck beside the transistors' figures of
+   the same netlists. The committed benches give 0.5 to 2.1% over at the five corners (``signoff sim
+   signoff/channel.toml model_blocks model --corner tt,slow_cold,fast_hot,slow_hot_low_rc,fast_hot_low_vdd
+   --samples 0 -j 2``, extracted core, in the datasheet's results table).
+
+Block deck's operating point at slow_cold moved with its netlist
+   Taking the ``fg`` path out of the block deck also dropped the ``fd`` holder (a 1e-18 F capacitor to a 0 V
+   source while unused). At slow_cold the deck's operating point then took another gmin-stepping path. The kit's
+   resistor model warned of vmax in the follower's sink resistors, ``fg`` settled at 0.37725 V against 0.37801 V,
+   and the block runs took over three times as long, because every AC and noise run redoes the operating point. A
+   first version with current-controlled sources for the correlation sums did the same. The holder stays, the
+   ``fg`` path alone is still taken with ``fd`` held and printed as a parameter, and the correlation comes from
+   the holder currents and ``bsout`` itself with no new element. The block runs then took 69 s as before (scratch
+   runs of ``benches/model_blocks.spice`` on the netlists of the slow_cold run above, extracted core).
+
+Model bench at every corner twice in CI
+   CI took 29.5 minutes on 8 cores against its aim of 30. The bootstrap row ran the whole ``model`` bench at every
+   corner (block runs and the channel's ``noise``, ``function`` and ``rise`` decks, 3.3 to 5.9 minutes a corner),
+   and the planted fault on Cc reran it at every corner, although only the agreement row needs the channel decks
+   and it holds tt alone. The block runs and the model are now their own bench, ``model_blocks``, which carries
+   the bootstrap row and the fault (0.8 to 1.2 minutes a corner), and ``model`` runs at tt for the agreement row.
+   That takes about 31 of the 47 CPU minutes that the two used, and the fault's rerun falls from about 6 to about
+   1.2 minutes of wall time. With the fault's patch in a scratch copy, ``model_blocks`` at tt gives Ab = 0.866
+   against the row's 0.90, so the fault is still caught. ``make model-agreement`` runs ``model`` at every locked
+   corner outside CI.
+
+   Minutes of each bench a corner, each run on one core (``signoff sim signoff/channel.toml BENCH --corner
+   tt,slow_cold,fast_hot,slow_hot_low_rc,fast_hot_low_vdd --samples 0 -j 2`` in three groups, extracted core,
+   from the times of each run's files). The last column is what ``signoff run`` spends on the bench, faults
+   included, without the six mismatch samples of ``inl`` at slow_cold.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - tt
+        - slow_cold
+        - fast_hot
+        - slow_hot_low_rc
+        - fast_hot_low_vdd
+        - In signoff run
+      * - model
+        - 5.2
+        - 4.5
+        - 5.9
+        - 3.3
+        - 4.4
+        - 5.2 (tt)
+      * - model_blocks
+        - 1.2
+        - 1.2
+        - 1.0
+        - 0.8
+        - 1.0
+        - 10.6 (with the Cc fault)
+      * - booster_loop
+        - 0.6
+        - 0.5
+        - 0.4
+        - 2.7
+        - 0.5
+        - 4.7
+      * - csa_loop
+        - 2.0
+        - 1.7
+        - 1.5
+        - 11.3
+        - 2.2
+        - 18.7
+      * - follower_loop
+        - 0.5
+        - 0.5
+        - 0.6
+        - 0.5
+        - 0.4
+        - 2.5
+      * - shaper_loop
+        - 0.3
+        - 0.2
+        - 0.2
+        - 0.5
+        - 0.3
+        - 1.5
+      * - function
+        - 1.5
+        - 1.3
+        - 2.5
+        - 1.1
+        - 1.6
+        - 8.0
+      * - inl
+        - 4.8
+        - 3.7
+        - 6.2
+        - 3.8
+        - 4.9
+        - 23.5
+      * - noise
+        - 1.0
+        - 0.9
+        - 0.9
+        - 0.8
+        - 0.8
+        - 8.9 (with its fault)
+      * - rise
+        - 1.7
+        - 1.0
+        - 1.9
+        - 1.0
+        - 1.4
+        - 7.2
+      * - startup
+        - 5.3
+        - 5.1
+        - 6.4
+        - 5.3
+        - 4.4
+        - 26.5
+      * - supply
+        - 0.2
+        - 0.2
+        - 0.3
+        - 0.2
+        - 0.2
+        - 0.2 (tt)
+
+   The loop benches at slow_hot_low_rc take four to five times as long as at the other corners, and the
+   channel's benches come to about 118 CPU minutes before the mismatch samples, the core configuration and
+   kit loading. The whole CI run was not repeated on 8 cores here, so its new time is an estimate.

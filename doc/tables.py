@@ -50,7 +50,10 @@ class Run:
         for bench in benches:
             key = (bench, corner)
             if key not in self.printed:
-                folder = self.folder / "spec" / bench / corner
+                # a bench whose rows set Cd runs in folders such as tt_cdet_0.0, and the first one serves
+                base = self.folder / "spec" / bench
+                folders = [base / corner, *sorted(base.glob(f"{corner}_cdet_*"))]
+                folder = next((folder for folder in folders if folder.is_dir()), folders[0])
                 text = "\n".join(path.read_text(errors="replace") for path in (folder / log for log in LOGS)
                                  if path.is_file())
                 self.printed[key] = {match[1]: float(match[2]) for match in FIGURE.finditer(text)}
@@ -130,6 +133,8 @@ class Row:
 
     def __init__(self, name, points=False, samples=False, stretch=None, source=None):
         self.name, self.points, self.samples, self.stretch, self.source = name, points, samples, stretch, source
+        # mismatch rows are left out of runs made with --samples 0, so the line then says so
+        self.optional = samples
 
     def value(self, run, corner, digits):
         found = run.row(self.name, corner)
@@ -175,7 +180,7 @@ class Printed:
     def __init__(self, benches, name, source=None):
         self.benches = (benches,) if isinstance(benches, str) else benches
         self.name, self.source = name, source
-        self.points = self.samples = False
+        self.optional = False
 
     def value(self, run, corner, digits):
         value = run.figure(self.benches, corner, self.name)
@@ -272,9 +277,9 @@ def results(runs, limits):
             cells.append(value)
             used.append(run.name)
             sources.append(source(figure, run))
-        if not used:
+        if not used and not figure.optional:
             raise TableError(f"no run holds {label} ({figure.name})")
-        lines.append([label, join(sources), figure.limit(limits), join(used), *cells])
+        lines.append([label, join(sources), figure.limit(limits), join(used) or "none", *cells])
     return list_table(["Figure", "Source", "Limit", "Run", *CORNERS], lines)
 
 
@@ -329,7 +334,7 @@ def cells_of(line):
     return [f"{retention:.4f}", "no step" if math.isnan(rise) else f"{rise:.3g}", f"{enc:.0f}"]
 
 
-def ports(runs, limits, corners):
+def ports(runs, corners):
     levels = {}
     for node in ("in", "bsout", "out"):
         run, value = first(runs, lambda run: run.figure(("csa_loop",), "tt", f"dc_{node}"))
@@ -392,7 +397,7 @@ def main(argv=None):
         tables = {
             "results.rst": results(runs, limits),
             "parameters.rst": model_parameters(runs),
-            "ports.rst": ports(runs, limits, read_corners(args.config)),
+            "ports.rst": ports(runs, read_corners(args.config)),
         }
         tables["model_cd.rst"], _ = model_over_detector(runs)
         tables["runs.rst"] = list_table(["Run", "Folder", "Made by", "Core", "values.csv written"],
