@@ -37,17 +37,20 @@ XMdfol8 bsout bsout bsout bsout sg13_lv_pmos w=10u l=0.3u ng=1
 XMdfol9 bsout bsout bsout bsout sg13_lv_pmos w=10u l=0.3u ng=1
 XMdfol10 bsout bsout bsout bsout sg13_lv_pmos w=10u l=0.3u ng=1
 
-* coupling capacitor, 45 pF as six 7.5 pF plates
-* 45 pF rather than 30 pF: the gain from noise current on fg into the input falls from 8.7 to 6.4, the
-* follower's Cg counts 6.7 times instead of 9.3, and Ab rises from 0.924 to 0.945. The worst-corner ENC
-* falls from 5430 to 4820 e-. Twice the follower current buys under 3% more (follower noise search),
-* and 45 pF keeps the drawn core near the planned 40,000 um2 (287 x 144 um, six plates beside the devices).
+* coupling capacitor, 75 pF as ten 7.5 pF plates
+* Each plate lowers the gain from noise current on fg into the input and the count of the follower's Cg
+* in the noise. From 45 to 75 pF the ENC at fast_hot fell 8.6% on the schematic core, 90 pF would add
+* only 2.1% more for another 10,000 um2 (ENC stretch in the design notes).
 XCc1 fg in cap_cmim w=70.7u l=70.7u
 XCc2 fg in cap_cmim w=70.7u l=70.7u
 XCc3 fg in cap_cmim w=70.7u l=70.7u
 XCc4 fg in cap_cmim w=70.7u l=70.7u
 XCc5 fg in cap_cmim w=70.7u l=70.7u
 XCc6 fg in cap_cmim w=70.7u l=70.7u
+XCc7 fg in cap_cmim w=70.7u l=70.7u
+XCc8 fg in cap_cmim w=70.7u l=70.7u
+XCc9 fg in cap_cmim w=70.7u l=70.7u
+XCc10 fg in cap_cmim w=70.7u l=70.7u
 
 * vss is the substrate ring around both devices, so it has no device here
 .ends core
