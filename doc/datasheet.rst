@@ -14,7 +14,7 @@ after about 1 us. The figure that matters most is the charge gain kept at 270 pF
                                                       |
      far --+-- Cbs 10 nF -- bond wire -- bsout <------+-- follower <------- fg
            |                                          |                      |
-     Cd  ==+== Rd   charge                            |        Cc 45 pF      |
+     Cd  ==+== Rd   charge                            |        Cc 75 pF      |
            |                                          |     +-----||---------+
      near -+-- bond wire ---------------- in ---------+-----+-- CSA -- csa_out -- shaper -- out --> 2 pF
                                                       |          Cf, Rf
@@ -229,9 +229,9 @@ repeated the transistors' ENC, retention and rise time to the last printed digit
 
 With six fixed-seed mismatch samples the INL at slow_cold is 0.63 to 0.71%. The stretch rows are ENC at most
 4000 e- (missed at fast_hot, slow_hot_low_rc and fast_hot_low_vdd) and retention at least 0.97 (met). The core
-configuration, ``signoff run signoff/core.toml``, has DRC and LVS clean and an area of 41,182 um2 (287 x 144 um).
+configuration, ``signoff run signoff/core.toml``, has DRC and LVS clean and an area of 61,778 um2 (430 x 144 um).
 
-The shaper is untrimmed, so its peaking time follows rhigh and cap_cmim from 0.66 us (fast_hot) to 1.45 us
+The shaper is untrimmed, so its peaking time follows rppd and cap_cmim from 0.83 us (fast_hot) to 1.19 us
 (slow_cold). ENC is the integrated output noise of ``.noise`` from 10 Hz to 100 MHz over the shaper's peak for
 100 fC in a 5 ns rectangle, so it is the channel's own noise without the photodiode's shot noise.
 
@@ -260,7 +260,7 @@ Main curves
 .. figure:: core_layout.png
 
    The drawn core: the input device with its replica in common centroid, the follower in its own n-well on
-   ``bsout``, and Cc as six plates (``make layout-png``).
+   ``bsout``, and Cc as ten plates (``make layout-png``).
 
 The CSA step at 270 pF overshoots by 11 to 22% over corners. The charge returns through the far node, which the
 follower settles in about 100 ns, and Cd couples that settling back into ``in``. The same charge injected from
@@ -448,7 +448,7 @@ The bootstrap buffer's noise
    noise reaches the input on more than the whole Cd, because its gate capacitance (75 pF from ``fg`` to ``bsout``
    at 100 kHz in the block run at tt, Miller effect of its drain included) is bootstrapped for signal but not for its own noise. It is 67 to 83% of the output noise
    power in the model and, with the ``fg`` path, 81% (tt) and 87% (fast_hot) in the transistors' shares. We sized the follower and
-   Cc together against white and 1/f noise and raised Cc to 45 pF (below). The ``fg`` path adds 2 to 16% in the
+   Cc together against white and 1/f noise and raised Cc to 75 pF (below). The ``fg`` path adds 2 to 16% in the
    model, highest at the hot corners where the follower's gate current is largest.
 
 DC input current and signal rate
@@ -498,11 +498,11 @@ asked for 50 nA of range, which slow_cold and slow_hot_low_rc miss.
 Departures from the specification's description
 -----------------------------------------------
 
-Cc is 45 pF rather than about 20 pF
-   A larger Cc lowers the gain from noise current on ``fg`` into the input from 8.7 to 6.4, makes the follower's
-   gate capacitance count 6.7 times in the noise instead of 9.3, and raises Ab from 0.924 to 0.945. In the
-   follower and Cc search this took the worst-corner ENC from 5430 to 4820 e- on the schematic, and the drawn
-   core stays near 40,000 um2.
+Cc is 75 pF rather than about 20 pF
+   A larger Cc lowers the gain from noise current on ``fg`` into the input and the number of times the follower's
+   gate capacitance counts in its own noise, and raises Ab. Going from 30 to 45 pF took the worst-corner ENC from
+   5430 to 4820 e- on the schematic, and going from 45 to 75 pF took fast_hot from 4786 to 4375 e- on the
+   schematic core. 90 pF would add only 2% more for another 10,000 um2 of core.
 
 The NMOS cascode has a gain booster
    The plain folded cascode had 45 dB of DC loop gain at the hot corners and 20 to 28 dB in the shaper's band at
@@ -514,4 +514,5 @@ The follower's gate is biased by a diode, not a pseudo-resistor pair
    nUT/Ig (about 35 MOhm at tt).
 
 The peaking time is 1 us only at tt
-   Nothing is trimmed, so the shaper's time constants follow rhigh and cap_cmim over corners (0.66 to 1.45 us).
+   Nothing is trimmed, so the shaper's time constants follow rppd and cap_cmim over corners (0.83 to 1.19 us).
+   With rhigh they spread from 0.66 to 1.45 us.

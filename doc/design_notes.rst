@@ -374,3 +374,119 @@ No rise time at 1 nF without the bootstrap
    The 10 to 90% measure extrapolates the settled step from 0.3 and 0.6 us after the charge. At 1 nF without the
    bootstrap the CSA output is still rising there, the extrapolated step lies above the peak and no 90% crossing
    exists. The model's table gives nan for that point rather than a figure from a different definition.
+
+ENC stretch
+-----------
+
+These come from ``signoff sim signoff/channel.toml noise --corner CORNER`` with the core extracted from its layout
+and the other blocks on the schematic, unless a line says schematic core. Every what-if ran in a scratch copy
+under ``build/``.
+
+The stretch row asks for 4000 e-. The channel gave 4661 e- at fast_hot, 4655 at fast_hot_low_vdd and 4385 at
+``slow_hot_low_rc``, against 3659 at tt and 3090 at slow_cold. At fast_hot the follower device made 64.5% of the
+output noise power (1/f 29.7%, channel noise 22.2%, gate current 12.6%). The rest of the follower block made 22%,
+of which the ``fg`` diode was 6.1% and the drain sink with its gate filter 9%. The CSA, shaper and bias made 3.0,
+7.5 and 2.9%. Meeting 4000 e- there takes 26% off the noise power. We tried three levers, each measured at
+fast_hot and fast_hot_low_vdd before it was built.
+
+.. list-table:: ENC (e- rms) and peaking time
+   :header-rows: 1
+
+   * - Netlist
+     - tt
+     - slow_cold
+     - fast_hot
+     - slow_hot_low_rc
+     - fast_hot_low_vdd
+   * - Before (rhigh shaper, Cc 45 pF)
+     - 3659
+     - 3090
+     - 4661
+     - 4385
+     - 4655
+   * - 1: rppd shaper, Cc 45 pF
+     - 3658
+     - 3094
+     - 4621
+     - 4246
+     - 4614
+   * - 2: rhigh shaper, Cc 75 pF
+     - 3442
+     - 2910
+     - 4310
+     - 4167
+     - 4302
+   * - 1 and 2 (kept)
+     - 3441
+     - 2924
+     - 4219
+     - 4026
+     - 4212
+   * - 3: 1 and 2 with 1.5 times the follower current
+     - 3361
+     - 3526
+     - 4082
+     - 3888
+     - 4077
+   * - Peaking time with rppd (us)
+     - 0.98
+     - 1.19
+     - 0.83
+     - 0.90
+     - 0.85
+
+Attempt 1, rppd for the shaper's resistors
+   rppd moves 10% over its corners and +170 ppm/K, where rhigh moves 25% and -2300 ppm/K (the kit's resistor models
+   and corner library). One 26 kOhm unit is 0.91 of its tt value in rppd and 0.66 in rhigh at fast_hot, and 1.09
+   against 1.39 at slow_cold (operating point of one unit). As a first measure we made the rhigh units 1.24 times
+   longer: the peaking time at fast_hot went from 0.663 to 0.769 us and ENC only from 4661 to 4623 e-. Built with
+   0.5/51.3 um rppd units for R1, R2 and the baseline shift (26 kOhm at tt, every ratio kept), it buys 0.9% at
+   fast_hot and fast_hot_low_vdd and 3.2% at ``slow_hot_low_rc``, and the peaking time stays within 0.83 to 1.19 us.
+   The gain is small because at 85 C the parallel noise (the follower's gate current, the ``fg`` diode and Rf) is
+   already large, so 0.66 us sits near the noise optimum there: a longer peaking time lowers the white series part,
+   raises the parallel part and leaves the 1/f part. It costs about 340 um2 of poly. We kept it for the narrower
+   spread and for ``slow_hot_low_rc``.
+
+Attempt 2, Cc from 45 to 75 pF
+   A larger Cc lowers the gain from noise current on ``fg`` into the input, (Cc + Ab Cd)/(Cc + Cfg), from about 6.4
+   to 4.3, and the number of times the follower's gate capacitance counts in its own noise. Measured first at
+   fast_hot on the schematic core: 4786 e- at 45 pF, 4523 at 60 pF, 4375 at 75 pF and 4281 at 90 pF. 75 pF buys 8.6%
+   and 90 pF would add 2.1% for another 10,000 um2, so the core now has ten plates. It measures 430 x 144 um (61,778
+   um2 against 41,182), and ``signoff run signoff/core.toml`` passes with DRC and LVS clean and a retention of
+   0.9722 to 0.9727. The fault on Cc used to draw the plates at half their side, which at 75 pF would leave about 19
+   pF and an estimated Ab near 0.91, over its row, so it now draws one plate instead of ten.
+
+Attempt 3, 1.5 times the follower current
+   The follower's channel noise and the drain sink's noise, referred to ``bsout``, both fall as 1/I at a fixed
+   gm/ID. As a first measure, with Cc at 45 pF, the source went to 166 units and the sink to 160 units with 32
+   degeneration resistors. That gave 4470 e- at fast_hot (4.1% less) for 0.55 mA more, but the ``bsout`` window got
+   thinner (49.9 to 43.8 mV on the low side, 405.5 to 377.8 mV on the high side), because the shunt current and the
+   follower's Vsg both rose. On top of attempts 1 and 2 the source then had 159 units, the sink 155 units with 31
+   resistors (1:31 to its reference), and the follower replica in the bias block 20/0.3 um, so that ``bsout`` stays
+   where it was. That gave 4082 e- at fast_hot and 3888 at ``slow_hot_low_rc``, but slow_cold rose from 2924 to 3526
+   e-, and the high side of the window lost 0.7 to 1.4 mV at every corner. At slow_cold the shunt fell to 31 uA, the
+   local loop no longer absorbed the source's noise, and the source with its gate filter made 37% of the output
+   noise power. Not kept. It needs the source, sink and shunt ratios, the ``pgate`` filter and the follower replica
+   redone together, and even then fast_hot would stay about 2% over the row.
+
+What is left
+   With attempts 1 and 2 the row is missed by 5.5% at fast_hot (4219 e-), 5.3% at fast_hot_low_vdd (4212 e-) and
+   0.7% at ``slow_hot_low_rc`` (4026 e-). At fast_hot the follower device makes 62.7% of the noise power (1/f 33.1%,
+   channel noise 19.3%, gate current 10.3%), its drain sink and sink gate filter 10.6%, the ``fg`` diode 4.3%, the
+   shaper 10.4%, the CSA 5.8% and the bias 3.6%. 4000 e- needs 10% of that power removed. The ``fg`` diode is at
+   its one-diode floor, and without any noise from it fast_hot would still give 4126 e-. The follower's 1/f noise
+   falls with its gate area, but its gate current, the diode's noise (which follows that current) and the gate
+   capacitance counted through Cc all grow with it. Twice the area would take 13% off the power in 1/f and add
+   about 4% in channel noise, 10% in gate current and 4% in the diode, and half the area would add 28% in 1/f, so
+   4000/0.3 um stays. The current of attempt 3 comes closest, but only with the follower's DC balance redone. The
+   row stays printed as unmet, with 4219 e- as its best figure.
+
+Every bench with attempts 1 and 2
+   ``signoff sim signoff/channel.toml function noise rise csa_loop booster_loop follower_loop shaper_loop inl
+   supply startup`` at the five corners, without mismatch samples, meets every locked row. Retention is 0.9724 to
+   0.9727, rise 14.4 to 17.5 ns, the CSA margins at least 61.4 degrees (0 pF) and 73.8 degrees (330 pF), the
+   booster 70.6, the follower 62.9 and the shaper 82.6 degrees, INL at most 0.54% (slow_cold), supply 2.39 mA at
+   tt and start-up 0.9958 to 0.9999. The CSA's loop gain at 270 pF and 200 kHz is 41.4 to 45.1 dB. The ``bsout``
+   window in the ``noise`` bench moved by at most 0.04 mV at any corner. The cost is the CSA step's overshoot,
+   which went from 11 to 22% to 12 to 24% over corners, and the start-up ratio at tt, which went from 0.9997 to
+   0.9958 because Cc takes longer to charge.

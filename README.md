@@ -12,7 +12,7 @@ pulse that peaks after about 1 us.
                                                     |
   far --+-- Cbs 10 nF -- bond wire -- bsout <-------+-- follower <-- fg
         |                                           |                |
-  Cd  ==+== Rd   charge                             |     Cc 45 pF   |
+  Cd  ==+== Rd   charge                             |     Cc 75 pF   |
         |                                           |   +----||------+
   near -+-- bond wire ----------------- in ---------+---+-- CSA -- csa_out -- shaper -- out --> 2 pF
                                                     |       Cf, Rf
@@ -25,7 +25,7 @@ Positive charge enters `in`, the CSA output steps down and the inverting shaper 
 
 | File | Contents |
 |---|---|
-| `spice/core.spice` | CSA input PMOS and its 1:27 replica, follower PMOS in its own n-well, Cc (45 pF cap_cmim), dummies. Drawn by `layout/core.py` |
+| `spice/core.spice` | CSA input PMOS and its 1:27 replica, follower PMOS in its own n-well, Cc (75 pF cap_cmim), dummies. Drawn by `layout/core.py` |
 | `spice/csa.spice` | folding sink, gain-boosted NMOS cascode, PMOS cascode and load with their replica, Cf, the PMOS feedback resistor Rf and its gate replica |
 | `spice/booster.spice` | the NMOS cascode's gain booster: PMOS input pair, NMOS folded cascode, PMOS mirror |
 | `spice/follower.spice` | current source, folded drain-current loop with its NMOS shunt, drain sink, the `fg` bias path |
@@ -35,9 +35,8 @@ Positive charge enters `in`, the CSA output steps down and the inverting shaper 
 | `spice/channel.spice` | the top, which wires the blocks |
 
 The core (input device and replica interdigitated with end dummies, the follower in its own n-well on `bsout`,
-each inside a substrate ring, and Cc as six 7.5 pF plates with their bottom plates on `in`) measures
-287 x 144 um (41,182 um2 in `signoff run signoff/core.toml`), with 1.98 pF of extracted wiring. Its picture is
-`doc/core_layout.png`.
+each inside a substrate ring, and Cc as ten 7.5 pF plates with their bottom plates on `in`) measures
+430 x 144 um (61,778 um2 in `signoff run signoff/core.toml`). Its picture is `doc/core_layout.png`.
 
 ## Results
 
