@@ -454,7 +454,8 @@ Attempt 2, Cc from 45 to 75 pF
    and 90 pF would add 2.1% for another 10,000 um2, so the core now has ten plates. It measures 430 x 144 um (61,778
    um2 against 41,182), and ``signoff run signoff/core.toml`` passes with DRC and LVS clean and a retention of
    0.9722 to 0.9727. The fault on Cc used to draw the plates at half their side, which at 75 pF would leave about 19
-   pF and an estimated Ab near 0.91, over its row, so it now draws one plate instead of ten.
+   pF and an estimated Ab near 0.91, over its row, so it now draws one plate instead of ten. That gives Ab 0.816 at
+   tt in the ``model`` bench, under its limit of 0.90.
 
 Attempt 3, 1.5 times the follower current
    The follower's channel noise and the drain sink's noise, referred to ``bsout``, both fall as 1/I at a fixed
@@ -473,20 +474,22 @@ What is left
    With attempts 1 and 2 the row is missed by 5.5% at fast_hot (4219 e-), 5.3% at fast_hot_low_vdd (4212 e-) and
    0.7% at ``slow_hot_low_rc`` (4026 e-). At fast_hot the follower device makes 62.7% of the noise power (1/f 33.1%,
    channel noise 19.3%, gate current 10.3%), its drain sink and sink gate filter 10.6%, the ``fg`` diode 4.3%, the
-   shaper 10.4%, the CSA 5.8% and the bias 3.6%. 4000 e- needs 10% of that power removed. The ``fg`` diode is at
-   its one-diode floor, and without any noise from it fast_hot would still give 4126 e-. The follower's 1/f noise
-   falls with its gate area, but its gate current, the diode's noise (which follows that current) and the gate
-   capacitance counted through Cc all grow with it. Twice the area would take 13% off the power in 1/f and add
-   about 4% in channel noise, 10% in gate current and 4% in the diode, and half the area would add 28% in 1/f, so
-   4000/0.3 um stays. The current of attempt 3 comes closest, but only with the follower's DC balance redone. The
-   row stays printed as unmet, with 4219 e- as its best figure.
+   shaper 10.4%, the CSA 5.8% and the bias 3.6%. 4000 e- needs 10% of that power removed. The ``fg`` diode is at its
+   one-diode floor, and without any noise from it fast_hot would still give 4126 e-. The follower's 1/f noise falls
+   with its gate area, but its gate current, the diode's noise (which follows that current) and the gate capacitance
+   counted through Cc all grow with it. Twice the area would take 13% off the power in 1/f and add about 4% in
+   channel noise, 10% in gate current and 4% in the diode, and half the area would add 28% in 1/f, so 4000/0.3 um
+   stays. The current of attempt 3 comes closest, but only with the follower's DC balance redone. The row stays
+   printed as unmet, with 4219 e- as its best figure.
 
 Every bench with attempts 1 and 2
-   ``signoff sim signoff/channel.toml function noise rise csa_loop booster_loop follower_loop shaper_loop inl
-   supply startup`` at the five corners, without mismatch samples, meets every locked row. Retention is 0.9724 to
-   0.9727, rise 14.4 to 17.5 ns, the CSA margins at least 61.4 degrees (0 pF) and 73.8 degrees (330 pF), the
-   booster 70.6, the follower 62.9 and the shaper 82.6 degrees, INL at most 0.54% (slow_cold), supply 2.39 mA at
-   tt and start-up 0.9958 to 0.9999. The CSA's loop gain at 270 pF and 200 kHz is 41.4 to 45.1 dB. The ``bsout``
-   window in the ``noise`` bench moved by at most 0.04 mV at any corner. The cost is the CSA step's overshoot,
-   which went from 11 to 22% to 12 to 24% over corners, and the start-up ratio at tt, which went from 0.9997 to
-   0.9958 because Cc takes longer to charge.
+   ``signoff sim signoff/channel.toml function noise rise csa_loop booster_loop follower_loop shaper_loop inl supply
+   startup`` at the five corners, without mismatch samples, meets every locked row. Retention is 0.9724 to 0.9727,
+   rise 14.4 to 17.5 ns, the CSA margins at least 61.4 degrees (0 pF) and 73.8 degrees (330 pF), the booster 70.6,
+   the follower 62.9 and the shaper 82.6 degrees, INL at most 0.54% (slow_cold), supply 2.39 mA at tt and start-up
+   0.9958 to 0.9999. The CSA's loop gain at 270 pF and 200 kHz is 41.4 to 45.1 dB. Against the same bench before,
+   the ``bsout`` window in ``noise`` is wider by up to 0.05 mV on its low side and thinner by 4 to 37 uV on its high
+   side, at the level of the solver's tolerance. The cost is the CSA step's overshoot, which went from 11 to 22% to
+   12 to 24% over corners, and the start-up ratio at tt, which went from 0.9997 to 0.9958. There the ramp run read
+   its peak at 1.12 us and the settled run at 1.04 us, so part of it may be the 1 us step of the ramp run. Whether
+   ``fg`` still settles within 5 ms with 75 pF was not measured.
