@@ -511,8 +511,7 @@ The NMOS cascode has a gain booster
 The follower's gate is biased by a diode, not a pseudo-resistor pair
    A single 2/0.5 um PMOS diode carries the follower's gate current to ``vbg``. It conducts hard while ``fg`` is
    high after power-up, which settled ``fg`` within 5 ms at every corner with Cc at 45 pF (not measured again at
-   75 pF), and at balance its resistance is
-   nUT/Ig (about 35 MOhm at tt).
+   75 pF), and at balance its resistance is nUT/Ig (about 35 MOhm at tt).
 
 The peaking time is 1 us only at tt
    Nothing is trimmed, so the shaper's time constants follow rppd and cap_cmim over corners (0.83 to 1.19 us).
