@@ -493,3 +493,6 @@ Every bench with attempts 1 and 2
    12 to 24% over corners, and the start-up ratio at tt, which went from 0.9997 to 0.9958. There the ramp run read
    its peak at 1.12 us and the settled run at 1.04 us, so part of it may be the 1 us step of the ramp run. Whether
    ``fg`` still settles within 5 ms with 75 pF was not measured.
+
+   The ``model`` bench at tt (``signoff sim signoff/channel.toml model --corner tt``) reads Cc as 75.2 pF and
+   Ab as 0.968, and its ENC of 3141 e- is 8.7% under the transistors' 3441 e-.
