@@ -24,11 +24,13 @@ sizing:
 
 # every bench at the crossings of the ranges that no locked corner holds, outside CI; table in build/crossings
 CROSSINGS = slow_hot_high_rc,slow_cold_high_vdd,fast_cold_low_vdd,fast_hot_high_rc,typical_cold_low_vdd,typical_cold_high_vdd,typical_hot_low_vdd,typical_hot_high_vdd
-# The second run repeats the start-up with a 1 ms supply ramp. Both run even when the first misses a row.
+# The second run repeats the start-up with a 1 ms supply ramp, and the third powers up the crossing whose operating
+# point does not converge with both ramps. Each runs even when one before it misses a row.
 crossings: benches/csi_pulse.spice layout
 	@status=0; \
 	$(SIGNOFF) sim benches/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings || status=1; \
 	$(SIGNOFF) sim benches/crossings.toml startup --corner $(CROSSINGS) --samples 0 --at tramp=1e-3 -j $(JOBS) --out build/crossings_ramp_1ms || status=1; \
+	$(SIGNOFF) sim signoff/slow_hot_high_rc.toml powerup --at tramp=10e-6,1e-3 -j $(JOBS) --out build/crossings_powerup || status=1; \
 	exit $$status
 
 # the model's block runs and the transistors' figures at one corner, then its table over Cd in build/model
