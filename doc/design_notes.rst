@@ -335,6 +335,117 @@ Mismatch of ``inl`` at every corner
    100 fC after 50 minutes with a 90 minute limit, when they were stopped. Their waveforms up to 50 fC look normal,
    so this is a slow transient rather than an oscillation, but their INL was not measured.
 
+Whole operating range
+---------------------
+
+These come from ``signoff sim`` of scratch copies of the channel's decks (operating point, device levels, a
+continued transient) with the core extracted from its layout, except where a line says schematic. The product
+netlists are unchanged.
+
+The state found by the pseudo-transient at ss, 1.08 V, 85 C with high passives is not stable
+   ngspice's pseudo-transient operating point (``optran 0 0 0 100n 100u 0``) hands over the circuit as it stands
+   after 100 us of a transient that starts with every node at 0 V and the supply at full value. At that moment
+   the slow bias nodes are far from their DC values. The CSA sink gate sits at 0.152 V against 0.372 V on
+   ``vbn`` (30 pF behind 4.7 MOhm of rhigh, about 190 us at high passives), so the 117-unit sink carries 34 uA,
+   the follower's ``casgate`` is at 9 mV behind its chain of triode PMOS, and the booster's reference is at 61 mV
+   against 139 mV on ``repc``. The input device, with ``in`` at 0.449 V, is in triode and holds ``fold`` at
+   1.080 V. Its gate sees 0.63 V, so it could carry far more than the starved sink. The booster's input pair is
+   then fully steered: ``xin_ref`` carries the whole 19 uA tail, ``ref_side`` rises to 0.786 V and cuts off
+   ``xcas_ref``, the mirror carries nothing (``mirror`` 1.080 V), and ``xsink_fold`` pulls ``fold_side`` and
+   ``boost`` to ground through ``xcas_fold``. XMcn sees -1.07 V of Vgs and is off, so the PMOS load (1.2 uA in
+   triode) holds ``csa_out`` at 1.069 V and Rf, with 1.0 V of Vsg, carries 294 nA into ``in``. In the follower,
+   ``xmfold`` and ``xmrefcas`` are off, ``shuntgate`` is at vdd, the shunt takes 260 uA and ``bsout`` sits at
+   0.386 V. The supply gives 0.45 mA at that point.
+
+   Around this point the CSA loop is open, because the steered pair and the off cascode have no incremental
+   gain, and nothing holds it there. The only current that acts is Rf's, and it raises ``in`` at about
+   13 mV/us, which turns the input device down until ``fold`` falls under the reference and the booster takes
+   the cascode back. Continued in time from that point (``tran 1u 5m``), ``fold`` leaves 1.08 V between 5 and
+   20 us, and by 0.5 ms the channel sits at its working levels (``in`` 0.671 V, ``fold`` 0.245 V, ``boost``
+   0.595 V, ``csa_out`` 0.68 V). The earlier run of 20 us after that operating point ended inside the recovery,
+   which is where its 0.53 mA came from. A pseudo-transient of 20 ms (``optran 0 0 0 1u 20m 0``) lands on the
+   same working state, with the sink 65 mV and the PMOS load 20 mV over their saturation voltages and ``bsout``
+   116 mV above its lower limit. So at this crossing we found one state only, and the operating point fails
+   for a numerical reason.
+
+   The schematic core converges because ngspice's dynamic gmin stepping completes after its first Newton
+   iterations hit a singular matrix. With the extracted core the same DC equations are written with 680
+   single-finger transistors in place of four multi-finger ones and the dummies, dynamic and true gmin stepping both fail, and
+   source stepping stalls at 0.030 V of supply. Both cores reach the same solution (``in`` 0.6712 V and
+   ``fold`` 0.2452 V on each), so the extracted wiring does not move the DC point. The operating point still
+   does not converge at this crossing with the extracted core, so the item stays open.
+
+A booster clamp that turns the cascode on made a second state (scratch what-if)
+   An NMOS from ``mirror`` to ``fold_side`` with its gate on ``ref_side`` (0.5/0.5 um) turns on only when the pair
+   is fully steered, and then pulls the mirror down so that ``boost`` rises. It did not help the crossing, and
+   at fast_hot it created a stable state with ``fold`` at 0.928 V, ``boost`` at 1.300 V, ``csa_out`` at 0.983 V and
+   the NMOS cascode 108 mV into triode, where the operating point converged. At tt and slow_cold the operating
+   point failed. The state is consistent because with the cascode conducting ``fold`` follows ``csa_out``, and the
+   CSA loop closes through Rf and the input device with ``fold``, ``csa_out`` and ``in`` all near the replica
+   level. Any path that forces the cascode on while ``fold`` is high has this state, so it is not used.
+
+Follower reference cascode and OTA tail under their saturation voltage
+   The reference cascode ``xmrefcas`` has its drain on the sink's gate node and its source on ``fd``, so its Vds
+   is the reference's Vgs plus its resistor drop less ``fd``, about the resistor drop alone. At low passives and
+   at the fast corners that is under its saturation voltage. The operating point with the landed netlists gives
+   these margins (Vds - vdss, mV):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Device
+        - tt
+        - slow_cold
+        - fast_hot
+        - slow_hot_low_rc
+        - fast_hot_low_vdd
+      * - ``xfollower.xmrefcas``
+        - 23.9
+        - 108.5
+        - -58.6
+        - -50.0
+        - -60.2
+      * - ``xfollower.xmfold``
+        - 30.0
+        - -26.6
+        - 107.3
+        - 87.2
+        - 87.8
+      * - ``xota.xtail``
+        - 10.3
+        - 0.0
+        - 22.8
+        - 14.0
+        - 24.2
+
+   Six mismatch samples at ``slow_hot_low_rc`` give -51.3 to -42.2 mV for the reference cascode and 11.9 to
+   17.0 mV for the OTA tail. The OTA tail's Vds is the input device's Vsg less the OTA pair's Vsg, because the pair
+   sits on ``rep``.
+
+``bsout`` window under mismatch at ``slow_hot_low_rc``
+   The same six samples give ``bsout_low_mv`` of 7.9, 30.2, 17.7, -8.9, 64.2 and 43.3 mV (sigma 26 mV), so three
+   sigma below the mean is -52 mV. Most of the spread is the shunt's Vgs against its replica: the shunt carries
+   the difference between the 1.05 mA source and 21 times the sink's reference, 65.7 to 95.6 uA over the samples,
+   and at 2.5 mV/uA the sample at 95.6 uA loses 57 mV. The replica's margin current, itself the difference of two
+   PMOS units and one NMOS unit, runs 8.37 to 9.13 uA and moves ``bgtop`` by about 8 mV rms.
+
+Scratch changes for the window and the two margins (not in the product)
+   Three changes were tried together in a scratch copy. The reference's gate is taken through a 55 um rppd
+   below the cascode's drain, with one NMOS unit mirrored from ``xmcasunit`` as the bleed. The sink's reference
+   runs at 1:7 instead of 1:21 (three times the reference branch), and the source has 106 units instead of 109,
+   because the level shift raised the shunt by 20 to 28 uA. The OTA pair and its tail are twice as wide at the
+   same currents. The reference cascode then keeps 57.7 to 251.9 mV and the OTA tail 25.7 to 60.1 mV over the
+   five corners. At ``slow_hot_low_rc`` six samples give ``bsout_low_mv`` of 38.6 to 81.1 mV (sigma 15.6 mV, three
+   sigma at +12.5 mV). The 1:7 reference alone, with 107 units, left three sigma at -9.3 mV. At tt the loops move
+   by at most 2.1 degrees (follower 122.1 and 72.7, shaper 84.3, CSA 62.0 and 75.6, booster 72.8 and 72.0).
+   ENC, INL and the other corners' samples were not run.
+
+Follower folding device out of saturation at slow_cold (open)
+   ``xmfold`` has -26.6 mV at slow_cold in the landed channel and -17.4 mV with the scratch changes above. Its
+   Vds is the shunt's Vgs less ``fd``, so lowering the shunt current for the window takes room from it. A lower
+   ``fd`` at the cold corner is the likely lever, since the follower sink keeps 105 mV there but only 35 mV at
+   the fast corners.
+
 Model
 -----
 
