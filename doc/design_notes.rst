@@ -446,6 +446,52 @@ Follower folding device out of saturation at slow_cold (open)
    ``fd`` at the cold corner is the likely lever, since the follower sink keeps 105 mV there but only 35 mV at
    the fast corners.
 
+The reference branch's own loop lost its phase margin to the rppd
+   With the reference cascode's drain on ``refhead`` and the rppd between ``refhead`` and ``refgate``, the loop
+   through ``xmref``, ``xmrefcas`` and the rppd gained a pole from the rppd against the reference's gate, near its
+   120 MHz crossover. Measured by Tian's method in a scratch copy with a probe at the gate of ``xmref``, it kept
+   30.9 deg at fast_hot (35.3 at tt, 45.0 at slow_cold, schematic), against 75.1 deg without the rppd. A
+   cap_cmim of 36 x 36 um (about 1.9 pF) across the rppd gave 71.7 deg at fast_hot and is in the product
+   (``xcshift``). The loop closes inside the follower block, so it cannot be split like ``fd``. The ``refloop``
+   testbench instead pushes an AC current into ``refhead`` and prints the peaking of ``refgate`` above 100 kHz,
+   which is 6.05 dB at fast_hot without the capacitor and 0 dB with it (core extracted,
+   ``signoff sim signoff/channel.toml refloop --corner fast_hot``, and the same with a scratch copy that drops
+   ``xcshift``). The row holds it under 1 dB at every corner.
+
+The folding device's Vds now comes from a shunt replica less an rppd drop
+   ``fd`` sat one unit NMOS Vgs above ground, so the folding device's Vds, the shunt's Vgs less ``fd``, moved
+   with the gap between two unlike devices. ``casgate`` is now one folding-density Vgs above a node that sits
+   one diode Vgs at the shunt's L and density (``xmcaslevel``) less 0.24 V across a 1 x 46 um rppd
+   (``xrcasdrop``, one unit current). Two failures on the way, both from ``signoff sim`` of a scratch copy with
+   the core extracted:
+
+   - Taking the drop below ``casraw``, with the folding-density diode stacked on the level diode, put
+     ``casraw`` near 0.92 V. At slow_cold on 1.08 V the one-unit feed then had 0.16 V and lost a quarter of
+     its current, the bleed that mirrors it fell from 10.3 to 7.8 uA, and the shunt, which carries seven times
+     any change of the bleed, fell from 47 to 25 uA. The drop was moved under the level diode, where the
+     stack is one Vgs shorter.
+   - A 1 x 48 um rppd gave 22.8 to 47.1 mV on the folding device, but the extracted operating point at
+     slow_cold did not converge (dynamic gmin, true gmin and source stepping failed; the schematic core
+     converged). 1 x 46 um converges at every corner.
+
+   Nominal margins with 1 x 46 um (mV): folding device 42.2 at slow_cold, sink 39.0 at slow_cold (the sink
+   had 105 mV there). With 1 x 44 um the folding device kept 6.0 at slow_hot_low_rc and 9.0 at
+   fast_hot_low_vdd and the sink 67.5 and 68.8 at the two fast corners, so 1 x 46 um lies between. The five
+   corners on the product netlist are in the table of the final runs.
+
+Window and margins under mismatch with the changes built (open)
+   Six samples of ``supply`` with the core extracted
+   (``signoff sim signoff/channel.toml supply --corner slow_hot_low_rc --samples 6``) give these bounds, mean
+   less three sigma, in mV: ``bsout_low_mv`` -2.1 (sigma 25), ``margin_refcas_mv`` -12.4 (sigma 15.6),
+   ``margin_fold_mv`` -36.7 (sigma 13.5) and ``margin_tail_mv`` +43.3. At slow_cold (same command with
+   ``--corner slow_cold``) ``bsout_high_mv`` keeps +2.3, the OTA tail +20.1 and the folding device -21.0. The
+   window's low side had sigma 15.6 mV in the scratch copy, where the reference's bleed mirrored a 4/1 um unit
+   diode. Here it mirrors the 1.2/2 um level diode, and the shunt carries seven times the bleed's error. A
+   scratch copy with the bleed on its own unit diode and feed brought sigma to 19.6 mV, the window to -8.8 mV
+   and the reference cascode to +19.2 mV, so the window still misses. The folding device's Vds carries the
+   whole spread of the shunt's Vgs, so a three-sigma row on it needs about 45 mV of nominal margin at every
+   corner, against 60 to 70 mV that the fast corners leave for it and the sink together.
+
 Model
 -----
 
