@@ -458,6 +458,12 @@ The reference branch's own loop lost its phase margin to the rppd
    ``signoff sim signoff/channel.toml refloop --corner fast_hot``, and the same with a scratch copy that drops
    ``xcshift``). The row holds it under 1 dB at every corner.
 
+   The margin itself was measured with the core extracted in a scratch copy that moves the gate of ``xmref`` to
+   its own node behind a 0 V probe, with the project's Tian runs and loop-gain script
+   (``signoff sim CONFIG tian --corner CORNER``). With the capacitor it is 74.6 deg at tt, 79.9 at slow_cold,
+   71.4 at fast_hot, 72.6 at slow_hot_low_rc and 71.9 at fast_hot_low_vdd (crossover 154 to 196 MHz). Without
+   it, 30.1 deg at fast_hot, crossover 121 MHz.
+
 The folding device's Vds now comes from a shunt replica less an rppd drop
    ``fd`` sat one unit NMOS Vgs above ground, so the folding device's Vds, the shunt's Vgs less ``fd``, moved
    with the gap between two unlike devices. ``casgate`` is now one folding-density Vgs above a node that sits
