@@ -498,6 +498,12 @@ Window and margins under mismatch with the changes built (open)
    whole spread of the shunt's Vgs, so a three-sigma row on it needs about 45 mV of nominal margin at every
    corner, against 60 to 70 mV that the fast corners leave for it and the sink together.
 
+Shaper loop operating point fails at tt and fast_hot (open)
+   With the changes built, ``shaper_loop`` (core extracted) did not converge to an operating point at tt and
+   fast_hot (``signoff sim signoff/channel.toml shaper_loop --corner tt``), while it gave 81.6 to 93.2 deg at
+   the other three corners. The channel's own ``supply`` and ``function`` decks converge at tt. The cause was
+   not looked into.
+
 Model
 -----
 
