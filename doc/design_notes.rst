@@ -375,6 +375,17 @@ The state found by the pseudo-transient at ss, 1.08 V, 85 C with high passives i
    ``fold`` 0.2452 V on each), so the extracted wiring does not move the DC point. The operating point still
    does not converge at this crossing with the extracted core, so the item stays open.
 
+The operating point at ss, 1.08 V, 85 C with high passives fails on tolerance, not on a state (open)
+   With one state found, the failure is the solver's. From decks taken from ``signoff sim`` run folders of
+   ``supply`` (core extracted), the same operating point converges at 84 C, at 1.07 V and at 1.09 V, and
+   at 80 C only by source stepping, while 85 C and 86 C fail. The schematic core's first Newton iterations
+   hit a singular matrix at an internal node of one of the shaper's rhigh segments before gmin stepping
+   completes. With ``reltol=1e-3`` in place of the channel's ``1e-4`` the failing case converges by dynamic
+   gmin stepping, and so the failure is the tight tolerance applied to each of the 680 single-finger
+   instances of the extracted core. No pivot threshold helped (1e-5 to 1e-2), and neither did more iterations,
+   a tighter gmin or the shaper in rppd. The channel keeps ``reltol=1e-4``, which the kit's devices need in
+   transients, and no solver setting is changed for this case, so the crossing stays open.
+
 A booster clamp that turns the cascode on made a second state (scratch what-if)
    An NMOS from ``mirror`` to ``fold_side`` with its gate on ``ref_side`` (0.5/0.5 um) turns on only when the pair
    is fully steered, and then pulls the mirror down so that ``boost`` rises. It did not help the crossing, and
@@ -451,12 +462,12 @@ The reference branch's own loop lost its phase margin to the rppd
    through ``xmref``, ``xmrefcas`` and the rppd gained a pole from the rppd against the reference's gate, near its
    120 MHz crossover. Measured by Tian's method in a scratch copy with a probe at the gate of ``xmref``, it kept
    30.9 deg at fast_hot (35.3 at tt, 45.0 at slow_cold, schematic), against 75.1 deg without the rppd. A
-   cap_cmim of 36 x 36 um (about 1.9 pF) across the rppd gave 71.7 deg at fast_hot and is in the product
+   cap_cmim of 36 x 36 um (about 1.9 pF) across the rppd gave 71.7 deg at fast_hot and was built
    (``xcshift``). The loop closes inside the follower block, so it cannot be split like ``fd``. The ``refloop``
    testbench instead pushes an AC current into ``refhead`` and prints the peaking of ``refgate`` above 100 kHz,
    which is 6.05 dB at fast_hot without the capacitor and 0 dB with it (core extracted,
    ``signoff sim signoff/channel.toml refloop --corner fast_hot``, and the same with a scratch copy that drops
-   ``xcshift``). The row holds it under 1 dB at every corner.
+   ``xcshift``). A row held it under 1 dB at every corner while the change was built.
 
    The margin itself was measured with the core extracted in a scratch copy that moves the gate of ``xmref`` to
    its own node behind a 0 V probe, with the project's Tian runs and loop-gain script
@@ -482,8 +493,7 @@ The folding device's Vds now comes from a shunt replica less an rppd drop
 
    Nominal margins with 1 x 46 um (mV): folding device 42.2 at slow_cold, sink 39.0 at slow_cold (the sink
    had 105 mV there). With 1 x 44 um the folding device kept 6.0 at slow_hot_low_rc and 9.0 at
-   fast_hot_low_vdd and the sink 67.5 and 68.8 at the two fast corners, so 1 x 46 um lies between. The five
-   corners on the product netlist are in the table of the final runs.
+   fast_hot_low_vdd and the sink 67.5 and 68.8 at the two fast corners, so 1 x 46 um lies between. 
 
 Window and margins under mismatch with the changes built (open)
    Six samples of ``supply`` with the core extracted
@@ -498,11 +508,22 @@ Window and margins under mismatch with the changes built (open)
    whole spread of the shunt's Vgs, so a three-sigma row on it needs about 45 mV of nominal margin at every
    corner, against 60 to 70 mV that the fast corners leave for it and the sink together.
 
-Shaper loop operating point fails at tt and fast_hot (open)
-   With the changes built, ``shaper_loop`` (core extracted) did not converge to an operating point at tt and
-   fast_hot (``signoff sim signoff/channel.toml shaper_loop --corner tt``), while it gave 81.6 to 93.2 deg at
-   the other three corners. The channel's own ``supply`` and ``function`` decks converge at tt. The cause was
-   not looked into.
+OTA resize and follower change kept out (open)
+   With the follower change and the wider OTA pair together, ``shaper_loop`` (core extracted) did not converge to
+   an operating point at tt and fast_hot (``signoff sim signoff/channel.toml shaper_loop --corner tt``), while it
+   gave 81.6 to 93.2 deg at the other three corners. Each change alone converges there: the OTA resize gave 84.5
+   and 86.2 deg at tt and fast_hot, the follower change 83.3 and 85.2 deg (``signoff sim signoff/channel.toml
+   shaper_loop supply --corner tt,fast_hot`` on copies with one block file each).
+
+   The follower change alone then went through ``bash .ci/run`` on a clean clone. Three runs failed there, each
+   on the solver rather than on a figure: the operating point of ``supply`` at ``slow_hot_low_rc`` sample 3, the
+   block runs of ``model_blocks`` at ``fast_hot_low_vdd`` (past their 10 minute limit), and ``inl`` at slow_cold
+   sample 6, whose sparse matrix filled to 160,000 entries, so that one transient took 5.5 minutes and the
+   sample ran past its limit. The same samples of ``inl`` and ``model_blocks`` at ``fast_hot_low_vdd`` on the
+   netlist without the change run normally (probes of the six slow_cold samples, 900 to 1,320 fill-in entries;
+   ``model_blocks`` at ``fast_hot_low_vdd`` 0.9655). So neither change is in the product. The follower keeps its
+   1:21 reference, and the reference cascode, the folding device, the OTA tail and the ``bsout`` window stay as
+   the table above gives them, each held open by its row of our own.
 
 Model
 -----

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit existed, and a second set of cases was worked through later, still on the
 plan alone. The first complete channel then gave a third set, and the bias and booster change a fourth, each
-reviewed before it was built. Each finding below is a concrete failing case, and the last column names the test or
+reviewed before it was built. The signed-off channel gave a fifth set (X1 to X9), and the change of the
+follower's reference that answers two of them a sixth (Y1 to Y3), reviewed before it was built. Each finding below is a concrete failing case, and the last column names the test or
 run that covers it. In the first two tables the figures come from ``signoff run signoff/channel.toml`` on the
 first complete channel (schematic, four corners). In the last two they come from ``signoff sim`` of every bench of
 ``signoff/channel.toml`` at the five corners, with the core extracted from its layout and the other blocks on the
@@ -250,3 +251,129 @@ hand and with single-device and small-stack runs of the kit before it was built.
      - serious
      - The ``fg`` path keeps one diode at the present density. The path's share is lowered by a larger Cc instead.
      - ``enc`` and the per-device totals of ``noise``.
+
+Findings on the signed-off channel
+----------------------------------
+
+These were worked through on the channel once every row was met at the five corners with the core extracted.
+The figures come from ``signoff sim`` of the channel's benches at the locked corners and at crossings, and from
+six fixed-seed mismatch samples, with the core extracted from its layout and the other blocks on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - At ss, 1.08 V, 85 C with high passives the operating point does not converge with the extracted core, and
+       ngspice's pseudo-transient hands over a state with the booster output at 11 mV, the NMOS cascode off and
+       ``fold`` at the rail.
+     - serious
+     - That state is the pseudo-transient's hand-over point 100 us into a transient from 0 V, while the slow bias
+       filters are still charging. Continued in time it reaches the working state, and a 20 ms pseudo-transient
+       lands there. No second state was found, and a clamp that turns the cascode on made one at fast_hot, so
+       none is built. The operating point converges 1 C and 10 mV away and with ``reltol=1e-3``, so the failure
+       is the solver's tolerance over 680 extracted instances. No solver setting was changed. Open.
+     - ``signoff/slow_hot_high_rc.toml``: the ``powerup`` row (no operating point at full supply) is met; its
+       ``function`` and ``startup`` rows stay open on the operating point. ``make crossings`` runs the other seven
+       crossings and the power-up there with a 10 us and a 1 ms ramp.
+   * - X2
+     - The ENC stretch row (4000 e-) was missed at fast_hot (4661), fast_hot_low_vdd (4655) and
+       ``slow_hot_low_rc`` (4385).
+     - serious
+     - Three measured attempts: the shaper's resistors in rppd (peaking 0.83 to 1.19 us instead of 0.66 to
+       1.45 us), Cc from 45 to 75 pF, and 1.5 times the follower current (not kept: the shunt starved at
+       slow_cold). The first two are built and give 4219, 4212 and 4026 e- at those corners. The follower's
+       device is at its area optimum, so the rest is out of reach with this follower.
+     - ``enc_stretch`` at five corners (printed), the ENC stretch section of the design notes
+   * - X3
+     - Six samples at ``slow_hot_low_rc`` put ``bsout`` from -8.9 to 64.2 mV over its lower limit, three sigma at
+       -52.4 mV.
+     - serious
+     - A sink reference at 1:7 instead of 1:21 and a source of 106 units put three sigma at -2.1 mV. That change
+       failed its clean-clone CI run on the solver (see the design notes), so it is not in the product. Open.
+     - ``bsout_window_low`` (six samples, 3sigma, ``slow_hot_low_rc``) and ``bsout_window_high`` (slow_cold)
+   * - X4
+     - The follower's reference cascode sat 42 to 60 mV under its saturation voltage at both fast corners and
+       ``slow_hot_low_rc``, and the OTA tail kept 0 to 17 mV.
+     - serious
+     - With the reference cascode's drain on a head 0.11 V above the reference's gate (rppd with a one-unit
+       bleed, bypassed by 1.9 pF) it kept 24 to 316 mV, and an OTA pair and tail twice as wide gave the tail
+       25.7 to 60.1 mV. Together they broke the shaper loop's operating point at tt and fast_hot, and the
+       follower change alone failed CI on the solver, so neither is in the product. Open.
+     - ``margin_refcas_mv`` and ``margin_tail_mv`` in every channel bench; ``reference_cascode_margin`` and
+       ``ota_tail_margin`` rows (six samples, 3sigma)
+   * - X5
+     - The CSA step at 270 pF overshoots 12 to 24% (11 to 22% before Cc went to 75 pF).
+     - minor
+     - Left as it is, because no fix here touches the follower's loop dynamics beyond its bias.
+     - ``rise`` prints ``rise_ns_overshoot_pct``
+   * - X6
+     - Three of six mismatch samples at ``slow_hot_low_rc`` ran thirteen times longer from the sparse solver's
+       fill-in.
+     - minor
+     - No pivot threshold cures it (1e-5 to 1e-2 each fill another sample's matrix, 1e-2 one of slow_cold's that
+       CI runs), and KLU fails operating points, so the solver stays as it is. Samples that still run slow are
+       listed open.
+     - ``make inl-mismatch``; the Solver section of the design notes
+   * - X7
+     - The datasheet's results table held two corners in a cell and a shifted row.
+     - minor
+     - ``doc/tables.py`` writes every table of figures from a run's ``spec/values.csv`` and logs.
+     - ``tests/test_tables.py``; ``make datasheet``
+   * - X8
+     - The model's ENC was 12 to 16% under the transistors' at every corner.
+     - minor
+     - The shaper's measured response changed it by under 1%. The follower's noise now enters as the correlated
+       pair of currents into ``fg`` and ``bsout`` that its block runs measure, which gave 0.5 to 2.1% over at the
+       five corners with Cc at 45 pF.
+     - ``model_enc_agreement`` at tt; ``make model-agreement`` at every corner
+   * - X9
+     - CI took 29.5 minutes, and the fault on Cc reran the whole model bench with the channel decks at five
+       corners.
+     - minor
+     - ``model_blocks`` (block runs and model) carries the bootstrap row and the Cc faults, and ``model`` runs the
+       channel decks at tt for the agreement row.
+     - CI time of the clean-clone run (README)
+
+Findings on the follower reference change
+-----------------------------------------
+
+The change for X3 and X4 was worked through before it was built, by hand and with ``signoff sim`` runs of a
+scratch copy on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - The rppd in series with the reference's gate adds a pole near the reference loop's 120 MHz crossover. By
+       Tian's method with a probe at the gate of ``xmref``, 30.9 deg at fast_hot, 35.3 at tt and 45.0 at
+       slow_cold, against 75.1 deg without the rppd.
+     - serious
+     - A 1.9 pF cap_cmim across the rppd (``xcshift``). With the core extracted the loop kept 71.4 to 79.9 deg at
+       the five corners (scratch copy with the probe). The change is not in the product (X3, X4).
+     - a peaking bench and row built with the change (6.05 dB at fast_hot without the capacitor, 0 dB with it),
+       out with it
+   * - Y2
+     - The follower's folding device sat 17 to 27 mV under its saturation voltage at slow_cold, and a uniform
+       shift of ``fd`` cannot help because the sink has only 35 mV at both fast corners.
+     - serious
+     - ``casgate`` from a diode at the shunt's L and density less 0.24 V across an rppd gave the folding device
+       14.4 to 42.2 mV and the sink 39 to 142 mV nominally, and -36.7 mV at three sigma at ``slow_hot_low_rc``.
+       Not in the product with the rest of the change. Open.
+     - ``margin_fold_mv`` and ``margin_fsink_mv`` in every channel bench; ``folding_device_margin`` row
+   * - Y3
+     - Comments beside the changed devices gave the old units and ratios.
+     - minor
+     - Rewritten with the change, which is not in the product.
+     - none

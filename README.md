@@ -43,8 +43,8 @@ each inside a substrate ring, and Cc as ten 7.5 pF plates with their bottom plat
 Every figure comes from a simulation of the whole channel with the core extracted from its layout (Magic,
 capacitance only) and the other blocks on the schematic, with estimated wire loads and junction areas, or from the
 model, whose parameters come from block runs on the same netlists. The channel rows are judged by
-`signoff run signoff/channel.toml` and the core's own retention by `signoff run signoff/core.toml`, both in
-`bash .ci/run`. The datasheet's results table, `doc/datasheet.rst`, is written by `make datasheet` from a run's
+`signoff run signoff/channel.toml`, the core's own retention by `signoff run signoff/core.toml`, and the crossing
+of ss, 1.08 V, 85 C with high passives by `signoff run signoff/slow_hot_high_rc.toml`, all in `bash .ci/run`. The datasheet's results table, `doc/datasheet.rst`, is written by `make datasheet` from a run's
 `spec/values.csv` and the figures that its benches print, and names for each figure its run and whether it comes
 from the model, the schematic or the extracted core. The stretch row for ENC is missed. `signoff/pending` lists
 every open item.
@@ -65,7 +65,8 @@ that everything that failed is on the pending list.
 | `make` | runs every bench of the whole channel at the typical corner and prints its figures (`CORNER=fast_hot make` for another corner) |
 | `make test` | the unit tests, then `signoff run` on each configuration in `signoff/` |
 | `make layout` | writes the core's layout, `build/gds/core.gds`, and prints its area (`make layout-png` redraws `doc/core_layout.png`) |
-| `make crossings` | every bench at the crossings of the supply, temperature and passive ranges that no locked corner holds, in `build/crossings` (outside CI) |
+| `make crossings` | every bench at the crossings of the supply, temperature and passive ranges that no locked corner holds, in `build/crossings`, the start-up there again with a 1 ms ramp, and the power-up of `slow_hot_high_rc` with both ramps (outside CI) |
+| `make inl-mismatch` | six mismatch samples of `inl` at every locked corner, in `build/inl_mismatch` (outside CI, which holds slow_cold) |
 | `make model` | the model's block runs and the transistors' figures at tt, then the model's table of retention, rise time and ENC over Cd (0, 30, 100, 270, 330 pF and 1 nF) with and without the bootstrap, in `build/model/tt` (`make model CORNER=fast_hot` for another corner) |
 | `make model-agreement` | the model's ENC against the transistors' at every locked corner, in `build/model/agreement` (outside CI, which holds the row at tt) |
 | `make datasheet` | the datasheet's tables in `doc/tables/` from the run in `RUN` (default `build/signoff/channel`), with `build/model/agreement` and `build/signoff/core` when they exist; `RUNS="name=folder ..."` names the runs by hand |
