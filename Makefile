@@ -40,7 +40,6 @@ model: benches/csi_pulse.spice layout
 
 # the model's ENC against the transistors' at every locked corner, outside CI (the row holds tt alone);
 # table in build/model/agreement/spec, and in the datasheet through make datasheet
-JOBS ?= 1
 model-agreement: benches/csi_pulse.spice layout
 	$(SIGNOFF) sim signoff/channel.toml model --corner $(LOCKED) -j $(JOBS) --out build/model/agreement
 

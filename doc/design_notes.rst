@@ -223,7 +223,11 @@ Crossings and mismatch
 
 ``make crossings`` ran every bench of the channel once, outside CI, at the crossings of the supply, temperature and
 passive ranges that the five locked corners do not hold, with the core extracted from its layout. The table gives
-the main figures (``signoff sim benches/crossings.toml``, run folder ``build/crossings``).
+the main figures (``signoff sim benches/crossings.toml``, run folder ``build/crossings``). It was run on the channel
+with Cc at 45 pF and the shaper in rhigh, and has not been run again since Cc went to 75 pF and the shaper to rppd.
+The power-up of ss, 1.08 V, 85 C with high passives from 0 V, with no operating point at full supply, gave a peak
+20 ms after the ramp 1.0001 (10 us ramp) and 1.0003 (1 ms ramp) times the peak 20 ms later, on that same channel
+(a scratch copy of the ``powerup`` bench).
 
 .. list-table::
    :header-rows: 1
