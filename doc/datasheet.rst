@@ -158,8 +158,9 @@ The follower's body effect
    With its body on vdd, a PMOS follower loses gmb/gm of its gain and adds a body-to-source voltage that depends
    on the signal, and at 1.2 V the follower's Vsg also eats into the ``bsout`` window. The follower sits in its
    own n-well tied to ``bsout``, so its gain from ``fg`` to ``bsout`` is 0.987 to 0.990 over corners (model
-   parameters). Ab at 270 pF and 160 kHz is 0.950 to 0.954, set mostly by the Cc divider. ``bsout`` stays at
-   least 88 mV inside its window at every corner and crossing run.
+   parameters). Ab at 270 pF and 160 kHz is 0.964 to 0.968 (``model_blocks`` in the clean-clone CI run of the
+   channel), set mostly by the Cc divider. ``bsout`` keeps about 15 mV over its lower limit at ``slow_hot_low_rc``
+   nominally, and under mismatch three sigma falls to -26.4 mV there (the ``bsout_window_low`` row, open).
 
 The bootstrap buffer's noise
    The follower's noise is the known weakness of the circuit, and at 1.2 V there is no room to degenerate it. Its
@@ -178,7 +179,9 @@ signal current, so its range sets both limits. A current is held when the 100 fC
 of their values without it and every saturation margin that the benches print stays positive. A rate is held
 when the last of a train of evenly spaced 400 fC pulses stays within 2% of the first. The figures come from
 ``make input-range`` (benches ``input_current`` and ``input_rate`` of ``benches/input_range.toml``, extracted
-core), over the currents 0, 10, 20, 30 and 50 nA of each sign and the rates 50, 100, 150 and 200 kHz.
+core), over the currents 0, 10, 20, 30 and 50 nA of each sign and the rates 50, 100, 150 and 200 kHz. They were
+taken with Cc at 45 pF and the shaper in rhigh, and ``make input-range`` has not been run since Cc went to 75 pF
+and the shaper to rppd.
 
 .. list-table::
    :header-rows: 1
