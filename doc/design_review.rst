@@ -330,7 +330,7 @@ six fixed-seed mismatch samples, with the core extracted from its layout and the
      - minor
      - The shaper's measured response changed it by under 1%. The follower's noise now enters as the correlated
        pair of currents into ``fg`` and ``bsout`` that its block runs measure, which gave 0.5 to 2.1% over at the
-       five corners with Cc at 45 pF.
+       five corners with Cc at 45 pF, and 1.2% at tt with Cc at 75 pF (clean-clone CI run).
      - ``model_enc_agreement`` at tt; ``make model-agreement`` at every corner
    * - X9
      - CI took 29.5 minutes, and the fault on Cc reran the whole model bench with the channel decks at five
