@@ -6,12 +6,12 @@ CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= 8
 
-.PHONY: all channel sizing crossings inl-mismatch input-range pulse layout layout-png model model-agreement datasheet plots unit test signoff clean
+.PHONY: all channel sizing crossings inl-mismatch input-range pulse layout extracted layout-png model model-agreement datasheet plots unit test signoff clean
 
 all: channel
 
 # the whole channel at one corner, every bench, results printed
-channel: benches/csi_pulse.spice layout
+channel: benches/csi_pulse.spice extracted
 	@for bench in $(BENCHES); do \
 		$(SIGNOFF) sim signoff/channel.toml $$bench --corner $(CORNER) || exit 1; \
 	done
@@ -26,7 +26,7 @@ sizing:
 CROSSINGS = slow_hot_high_rc,slow_cold_high_vdd,fast_cold_low_vdd,fast_hot_high_rc,typical_cold_low_vdd,typical_cold_high_vdd,typical_hot_low_vdd,typical_hot_high_vdd
 # The second run repeats the start-up with a 1 ms supply ramp, and the third powers up the crossing whose operating
 # point does not converge with both ramps. Each runs even when one before it misses a row.
-crossings: benches/csi_pulse.spice layout
+crossings: benches/csi_pulse.spice extracted
 	@status=0; \
 	$(SIGNOFF) sim benches/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings || status=1; \
 	$(SIGNOFF) sim benches/crossings.toml startup --corner $(CROSSINGS) --samples 0 --at tramp=1e-3 -j $(JOBS) --out build/crossings_ramp_1ms || status=1; \
@@ -34,13 +34,13 @@ crossings: benches/csi_pulse.spice layout
 	exit $$status
 
 # the model's block runs and the transistors' figures at one corner, then its table over Cd in build/model
-model: benches/csi_pulse.spice layout
+model: benches/csi_pulse.spice extracted
 	$(SIGNOFF) sim signoff/channel.toml model --corner $(CORNER) --out build/model/$(CORNER)/sim
 	$(PYTHON) -m model.table build/model/$(CORNER)/sim/spec/model/$(CORNER)/parameters.json --out build/model/$(CORNER)
 
 # the model's ENC against the transistors' at every locked corner, outside CI (the row holds tt alone);
 # table in build/model/agreement/spec, and in the datasheet through make datasheet
-model-agreement: benches/csi_pulse.spice layout
+model-agreement: benches/csi_pulse.spice extracted
 	$(SIGNOFF) sim signoff/channel.toml model --corner $(LOCKED) -j $(JOBS) --out build/model/agreement
 
 # the datasheet's tables from a run, with the agreement and core runs when they are there
@@ -57,7 +57,7 @@ CURRENTS = 0,10n,20n,30n,50n,-10n,-20n,-30n,-50n
 RATES = 50k,100k,150k,200k
 CURRENT_RUN = $(SIGNOFF) sim benches/input_range.toml input_current -j 1 --corner $(LOCKED) --at idc=$(CURRENTS) --out build/input_range/current
 RATE_RUN = $(SIGNOFF) sim benches/input_range.toml input_rate -j 1 --corner $(LOCKED) --at rate=$(RATES) --out build/input_range/rate
-input-range: benches/csi_pulse.spice layout
+input-range: benches/csi_pulse.spice extracted
 	@mkdir -p build/input_range
 	$(CURRENT_RUN) | tee build/input_range/current.log
 	$(RATE_RUN) | tee build/input_range/rate.log
@@ -66,7 +66,7 @@ input-range: benches/csi_pulse.spice layout
 		--command "$(CURRENT_RUN)" --command "$(RATE_RUN)" --out build/input_range/table.md
 
 # six mismatch samples of inl at every locked corner, outside CI; table in build/inl_mismatch
-inl-mismatch: benches/csi_pulse.spice layout
+inl-mismatch: benches/csi_pulse.spice extracted
 	$(SIGNOFF) sim signoff/channel.toml inl --corner $(LOCKED) --samples 6 -j $(JOBS) --out build/inl_mismatch
 
 benches/csi_pulse.spice: benches/csi_pulse.py
@@ -78,6 +78,12 @@ pulse: benches/csi_pulse.spice
 layout:
 	$(PYTHON) layout/core.py --out build/gds/core.gds
 
+# The channel simulates the extracted core as one instance per device, because the 680 single fingers that
+# Magic writes fill the sparse solver's matrix. The core's own configuration keeps signoff's netlist.
+extracted: layout
+	$(SIGNOFF) extract signoff/core.toml core
+	$(PYTHON) layout/merge.py build/extracted/core.spice --out build/extracted/core_merged.spice
+
 layout-png: layout
 	$${PYTHON_EXE:-$(PYTHON)} layout/plot.py build/gds/core.gds doc/core_layout.png
 
@@ -87,7 +93,7 @@ layout-png: layout
 PLOTS = build/plots
 MODEL_TABLE ?= build/model/tt/table.csv
 CD_SWEEP = cdet=30e-12,100e-12,270e-12,330e-12,1e-9
-plots: benches/csi_pulse.spice layout
+plots: benches/csi_pulse.spice extracted
 	$(SIGNOFF) sim signoff/channel.toml function --corner tt -j 1 --out $(PLOTS)/function
 	$(SIGNOFF) sim signoff/channel.toml rise --corner tt -j 1 --out $(PLOTS)/rise
 	$(SIGNOFF) sim signoff/channel.toml noise -j 1 --out $(PLOTS)/noise
@@ -98,7 +104,7 @@ plots: benches/csi_pulse.spice layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: benches/csi_pulse.spice layout
+signoff: benches/csi_pulse.spice extracted
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
