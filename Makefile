@@ -43,13 +43,15 @@ model: benches/csi_pulse.spice extracted
 model-agreement: benches/csi_pulse.spice extracted
 	$(SIGNOFF) sim signoff/channel.toml model --corner $(LOCKED) -j $(JOBS) --out build/model/agreement
 
-# the datasheet's tables from a run, with the agreement and core runs when they are there
+# the datasheet's tables and the README's table of results from a run, with the agreement and core runs when
+# they are there (the README's table needs the core run)
 RUN ?= build/signoff/channel
 RUNS ?= channel=$(RUN) \
 	$(if $(wildcard build/model/agreement/spec/values.csv),agreement=build/model/agreement) \
 	$(if $(wildcard build/signoff/core/spec/values.csv),core=build/signoff/core)
 datasheet:
-	$(PYTHON) doc/tables.py $(addprefix --run ,$(RUNS)) --config signoff/channel.toml --config signoff/core.toml --out doc/tables
+	$(PYTHON) doc/tables.py $(addprefix --run ,$(RUNS)) --config signoff/channel.toml --config signoff/core.toml --out doc/tables \
+		--readme README.md
 
 # largest DC input current and pulse rate at every locked corner, outside CI; table in build/input_range
 LOCKED = tt,slow_cold,fast_hot,slow_hot_low_rc,fast_hot_low_vdd

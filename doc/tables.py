@@ -20,6 +20,7 @@ CORNERS = ("tt", "slow_cold", "fast_hot", "slow_hot_low_rc", "fast_hot_low_vdd")
 HEADER = ["row", "where", "value", "unit", "netlist"]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.MULTILINE)
 LOGS = ("run.log", "post.log", "command.log")
+VERDICTS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 MODEL_BENCHES = ("model_blocks", "model")
 DETECTORS = {0.0: "0", 330e-12: "330 pF"}
 
@@ -36,6 +37,7 @@ class Run:
         self.values = read_values(self.folder / "spec" / "values.csv")
         self.core = core_netlist(self.folder / "netlists")
         self.printed = {}
+        self.verdicts = None
 
     def row(self, name, corner):
         """(conditions, value) of a row at a corner, one for each point and sample."""
@@ -61,6 +63,22 @@ class Run:
                 return self.printed[key][name]
         return None
 
+    def holds(self, name):
+        return any(row == name for row, _, _ in self.values)
+
+    def verdict(self, about):
+        """Whether signoff found a row met or missed, from the spec/table.md that it wrote beside values.csv."""
+        path = self.folder / "spec" / "table.md"
+        if self.verdicts is None:
+            self.verdicts = read_verdicts(path)
+        found = [status for row, status in self.verdicts if row == about]
+        if len(found) != 1:
+            raise TableError(f"{path}: {len(found)} lines for the row {about!r}")
+        word = found[0].split()[0] if found[0] else ""
+        if word not in ("met", "missed"):
+            raise TableError(f"{path}: the row {about!r} is {found[0]!r}, neither met nor missed")
+        return word
+
     def parameter_file(self, corner):
         for bench in MODEL_BENCHES:
             path = self.folder / "spec" / bench / corner / "parameters.json"
@@ -68,12 +86,17 @@ class Run:
                 return path
         return None
 
-    def describe(self):
-        made = "signoff run" if (self.folder / "report.json").is_file() else "signoff sim"
+    def made(self):
+        return "signoff run" if (self.folder / "report.json").is_file() else "signoff sim"
+
+    def written(self):
         written = datetime.datetime.fromtimestamp((self.folder / "spec" / "values.csv").stat().st_mtime,
                                                   datetime.timezone.utc)
+        return written.strftime("%Y-%m-%d %H:%M UTC")
+
+    def describe(self):
         core = "extracted from its layout" if self.core == "extraction" else "schematic"
-        return [self.name, f"``{self.folder}``", made, core, written.strftime("%Y-%m-%d %H:%M UTC")]
+        return [self.name, f"``{self.folder}``", self.made(), core, self.written()]
 
 
 def read_values(path):
@@ -98,6 +121,26 @@ def read_values(path):
     if not values:
         raise TableError(f"{path} holds no figure")
     return values
+
+
+def read_verdicts(path):
+    """(row, status) of each line of signoff's table.md; a missing or garbled table is an error."""
+    if not path.is_file():
+        raise TableError(f"{path} does not exist, and the README's table takes signoff's verdicts from it")
+    lines = [cells_of_markdown(line) for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2 or lines[0] != VERDICTS:
+        raise TableError(f"{path}: the header is not {' | '.join(VERDICTS)}")
+    verdicts = []
+    for number, cells in enumerate(lines[2:], 3):
+        if len(cells) != len(VERDICTS):
+            raise TableError(f"{path}:{number}: {len(cells)} columns")
+        verdicts.append((cells[0], cells[-1]))
+    return verdicts
+
+
+def cells_of_markdown(line):
+    cells = re.split(r"(?<!\\)\|", line.strip())[1:-1]
+    return [cell.strip().replace("\\|", "|") for cell in cells]
 
 
 def core_netlist(folder):
@@ -237,6 +280,26 @@ PARAMETERS = [
     ("Shaper zero, poles from its fit (us)", ["shaper_tau_zero_us", "shaper_tau_1_us", "shaper_tau_2_us"], 2),
 ]
 
+README_ROWS = [
+    ("Gain retention at 270 pF", "gain_retention", 4),
+    ("ENC at 270 pF (e- rms)", "enc", 0),
+    ("CSA rise time at 270 pF (ns)", "rise_time", 1),
+    ("CSA phase margin (deg)", "csa_phase_margin", 1),
+    ("Booster phase margin (deg)", "booster_phase_margin", 1),
+    ("Follower phase margin (deg)", "follower_phase_margin", 1),
+    ("Shaper phase margin (deg)", "shaper_phase_margin", 1),
+    ("INL, 10 to 400 fC (%)", "inl", 2),
+    ("Supply current (mA)", "supply_current", 2),
+    ("Start-up, peak after ramp over settled", "startup", 4),
+    ("ENC at 270 pF, stretch (e- rms)", "enc_stretch", 0),
+    ("Gain retention at 270 pF, stretch", "gain_retention_stretch", 4),
+    ("Gain retention, core configuration", "core_gain_retention", 4),
+    ("Model ENC against the transistors' (%)", "model_enc_agreement", 1),
+]
+README_BEGIN = "<!-- results: written by make datasheet (doc/tables.py) -->"
+README_END = "<!-- end of results -->"
+SOURCES = {"extraction": "extracted core", "schematic": "schematic"}
+
 
 # tables
 
@@ -361,6 +424,74 @@ def ports(runs, corners):
     return list_table(["Port", "Kind", "DC level at tt", "Note"], lines)
 
 
+def worst(found, limit):
+    """The (where, value) with the least margin: the smallest for a min row, the largest for a max row."""
+    bars = [(sign, limit[key]) for sign, key in ((1, "min"), (-1, "max")) if key in limit]
+    if not bars:
+        raise TableError(f"the row {limit['name']} has no limit")
+    return min(found, key=lambda pair: min(sign * (pair[1] - bar) for sign, bar in bars))
+
+
+def place(where):
+    """tt cdet=3.3e-10 as tt, Cd 330 pF."""
+    corner, *conditions = where.split()
+    words = [corner]
+    for condition in conditions:
+        match = re.fullmatch(r"cdet=(\S+)", condition)
+        label = match and next((label for cd, label in DETECTORS.items()
+                                if math.isclose(float(match[1]), cd, abs_tol=1e-15)), None)
+        words.append(f"Cd {label}" if label else condition)
+    return ", ".join(words)
+
+
+def readme_results(runs, limits):
+    """The README's table: each row's worst value over its corners, from the first run that holds the row."""
+    lines = ["| Figure | Limit | Worst | Where | Status | Run | Source |", "|---" * 7 + "|"]
+    used = {}
+    for label, name, digits in README_ROWS:
+        if name not in limits:
+            raise TableError(f"no configuration holds the row {name}")
+        limit = limits[name]
+        run = next((run for run in runs if run.holds(name)), None)
+        if run is None:
+            raise TableError(f"no run holds {label} ({name}), which the README's table needs")
+
+        # every corner of the row, and both Cd points where it has them
+        figure = Row(name, points="at" in limit)
+        for corner in figure.corners(limits):
+            if figure.value(run, corner, digits) is None:
+                raise TableError(f"{run.name}: row {name} lacks {corner}")
+
+        where, value = worst([(where, value) for row, where, value in run.values if row == name], limit)
+        text = bound(limit) + " (stretch)" * bool(limit.get("stretch"))
+        if "corners" in limit:
+            text += " at " + ", ".join(limit["corners"])
+        source = SOURCES[run.core]
+        if name == "model_enc_agreement":
+            source = f"model and {source}"
+        lines.append(f"| {label} | {text} | {value:.{digits}f} | {place(where)} | "
+                     f"{run.verdict(limit.get('about') or name)} | {run.name} | {source} |")
+        used[run.name] = run
+
+    described = [f"{run.name} (`{run.folder}`, {run.made()}, values.csv written {run.written()})"
+                 for run in used.values()]
+    if len(described) == 1:
+        return [*lines, "", f"The run is {described[0]}."]
+    return [*lines, "", f"The runs are {', '.join(described[:-1])} and {described[-1]}."]
+
+
+def replace_block(path, lines):
+    """README text with the lines between the two marker lines replaced."""
+    if not path.is_file():
+        raise TableError(f"{path} does not exist")
+    text = path.read_text().splitlines()
+    begins = [number for number, line in enumerate(text) if line.strip() == README_BEGIN]
+    ends = [number for number, line in enumerate(text) if line.strip() == README_END]
+    if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
+        raise TableError(f"{path} needs exactly one line {README_BEGIN} and one line {README_END} after it")
+    return "\n".join([*text[:begins[0] + 1], *lines, *text[ends[0]:]]) + "\n"
+
+
 def read_corners(paths):
     for path in paths:
         pending = [pathlib.Path(path)]
@@ -385,6 +516,7 @@ def main(argv=None):
                         help="a signoff run's folder; a figure comes from the first run that holds it")
     parser.add_argument("--config", action="append", required=True, help="configuration whose rows the runs hold")
     parser.add_argument("--out", required=True, help="folder for the generated tables")
+    parser.add_argument("--readme", help="README whose block between the results markers takes the results table")
     args = parser.parse_args(argv)
     try:
         runs = []
@@ -394,6 +526,9 @@ def main(argv=None):
                 raise TableError(f"--run {entry}: give NAME=FOLDER")
             runs.append(Run(name, folder))
         limits = read_limits(args.config)
+        if args.readme:
+            readme = pathlib.Path(args.readme)
+            readme_text = replace_block(readme, readme_results(runs, limits))
         tables = {
             "results.rst": results(runs, limits),
             "parameters.rst": model_parameters(runs),
@@ -410,6 +545,9 @@ def main(argv=None):
     for name, lines in tables.items():
         write(out, name, runs, lines)
     print(f"tables: {', '.join(tables)} in {out}")
+    if args.readme:
+        readme.write_text(readme_text)
+        print(f"tables: the results table in {readme}")
     return 0
 
 

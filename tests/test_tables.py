@@ -127,3 +127,92 @@ def test_figure_in_no_run_fails(tmp_path):
     folder = make_run(tmp_path / "run", values=values)
     assert tables.main([f"--run=channel={folder}", *(f"--config={config}" for config in CONFIGS),
                         "--out", str(tmp_path / "tables")]) == 1
+
+
+# the README's table of results
+
+README_CASE = ROOT / "tests" / "cases" / "readme"
+README = f"# Channel\n\nWhat it is.\n\n{tables.README_BEGIN}\nold table\n{tables.README_END}\n\n## Blocks\n"
+
+
+def readme_runs(tmp_path, channel_values=README_CASE / "channel" / "values.csv", core=True):
+    channel = make_run(tmp_path / "channel", values=channel_values)
+    shutil.copy(README_CASE / "channel" / "table.md", channel / "spec" / "table.md")
+    runs = [("channel", channel)]
+    if core:
+        folder = make_run(tmp_path / "core", values=README_CASE / "core" / "values.csv", printed=False)
+        shutil.copy(README_CASE / "core" / "table.md", folder / "spec" / "table.md")
+        runs.append(("core", folder))
+    return runs
+
+
+def write_readme(tmp_path, runs, text=README):
+    readme = tmp_path / "README.md"
+    if not readme.exists():
+        readme.write_text(text)
+    arguments = [f"--run={name}={folder}" for name, folder in runs]
+    code = tables.main([*arguments, *(f"--config={config}" for config in CONFIGS), "--out", str(tmp_path / "tables"),
+                        "--readme", str(readme)])
+    return code, readme.read_text()
+
+
+def block_of(text):
+    return text.split(tables.README_BEGIN + "\n")[1].split(tables.README_END)[0]
+
+
+def test_readme_table_known_answer(tmp_path):
+    runs = readme_runs(tmp_path)
+    code, text = write_readme(tmp_path, runs)
+    assert code == 0
+    block = block_of(text)
+    assert [line for line in block.splitlines() if line.startswith("|")] == \
+        (README_CASE / "expected.md").read_text().splitlines()
+    assert f"channel (`{runs[0][1]}`, signoff sim, values.csv written " in block
+    assert " and core (" in block and "old table" not in block
+    assert text.startswith("# Channel\n\nWhat it is.\n\n") and text.endswith(f"{tables.README_END}\n\n## Blocks\n")
+    readme = tmp_path / "README.md"
+    assert tables.replace_block(readme, block.splitlines()) == text
+
+
+def test_readme_table_in_either_order(tmp_path):
+    lines = (README_CASE / "channel" / "values.csv").read_text().splitlines()
+    reversed_values = tmp_path / "reversed.csv"
+    reversed_values.write_text("\n".join([lines[0], *reversed(lines[1:])]) + "\n")
+    code, text = write_readme(tmp_path, readme_runs(tmp_path, channel_values=reversed_values))
+    assert code == 0
+    assert [line for line in block_of(text).splitlines() if line.startswith("|")] == \
+        (README_CASE / "expected.md").read_text().splitlines()
+
+
+@pytest.mark.parametrize("values, limit, expected", [
+    ([("tt", 0.95), ("fast_hot", 0.97)], {"min": 0.92}, ("tt", 0.95)),
+    ([("tt", 0.97), ("fast_hot", 0.95)], {"min": 0.92}, ("fast_hot", 0.95)),
+    ([("tt", 3000.0), ("fast_hot", 4500.0)], {"max": 6000}, ("fast_hot", 4500.0)),
+    ([("tt", 4500.0), ("fast_hot", 3000.0)], {"max": 6000}, ("tt", 4500.0)),
+    ([("tt", 0.98), ("fast_hot", 1.01)], {"min": 0.97, "max": 1.03}, ("tt", 0.98)),
+    ([("tt", 1.025), ("fast_hot", 0.98)], {"min": 0.97, "max": 1.03}, ("tt", 1.025)),
+])
+def test_worst_value(values, limit, expected):
+    assert tables.worst(values, {"name": "row", **limit}) == expected
+
+
+@pytest.mark.parametrize("fault", ["no core run", "corner missing", "no verdicts", "garbled verdicts",
+                                   "not measured", "no markers"])
+def test_readme_table_fails_on_broken_input(tmp_path, fault):
+    values = README_CASE / "channel" / "values.csv"
+    if fault == "corner missing":
+        values = tmp_path / "values.csv"
+        values.write_text("".join(line for line in (README_CASE / "channel" / "values.csv").open()
+                                  if not line.startswith("rise_time,fast_hot,")))
+    runs = readme_runs(tmp_path, channel_values=values, core=fault != "no core run")
+    verdicts = runs[0][1] / "spec" / "table.md"
+    if fault == "no verdicts":
+        verdicts.unlink()
+    elif fault == "garbled verdicts":
+        verdicts.write_text(verdicts.read_text().replace("| Status |", "|"))
+    elif fault == "not measured":
+        verdicts.write_text(verdicts.read_text().replace("| 19.96 | met on the schematic |", "| 19.96 | not measured |"))
+    text = README.replace(tables.README_END, "") if fault == "no markers" else README
+    (tmp_path / "README.md").write_text(text)
+    assert write_readme(tmp_path, runs) == (1, text)
+    assert not (tmp_path / "tables").exists()

@@ -21,6 +21,27 @@ pulse that peaks after about 1 us.
 
 Positive charge enters `in`, the CSA output steps down and the inverting shaper gives a positive pulse at `out`.
 
+## Results
+
+<!-- results: written by make datasheet (doc/tables.py) -->
+This table is written by `make datasheet` from a signoff run of the channel and one of the core, and no such run has written it yet.
+<!-- end of results -->
+
+The table is written between its two marker lines by `make datasheet` (`doc/tables.py`) from the folders of signoff
+runs, and edits to it are overwritten. Each row takes its figures from the first run that holds it. The worst value
+is taken over the corners at which the row is judged, and is the smallest for a lower limit, the largest for an
+upper one and the one nearest a bound for a range. The status is signoff's own verdict from the same run. The
+channel rows come from `signoff run signoff/channel.toml` and the core's own retention from
+`signoff run signoff/core.toml`, both in `bash .ci/run`. Extracted core means the whole channel with the core
+extracted from its layout (Magic, capacitance only) and the other blocks on the schematic, with estimated wire loads
+and junction areas. The model's agreement compares the model's ENC, whose parameters come from block runs on the
+same netlists, with that of the transistors. The crossing of ss, 1.08 V, 85 C with high passives is judged apart by
+`signoff run signoff/slow_hot_high_rc.toml`, and `signoff/pending` lists every open item.
+
+The datasheet gives every figure at every corner, the model's table over Cd, the main curves, what the move to
+1.2 V changed, the largest DC input current and signal rate, and the departures from the specification's
+description.
+
 ## Blocks
 
 | File | Contents |
@@ -37,20 +58,6 @@ Positive charge enters `in`, the CSA output steps down and the inverting shaper 
 The core (input device and replica interdigitated with end dummies, the follower in its own n-well on `bsout`,
 each inside a substrate ring, and Cc as ten 7.5 pF plates with their bottom plates on `in`) measures
 430 x 144 um (61,778 um2 in `signoff run signoff/core.toml`). Its picture is `doc/core_layout.png`.
-
-## Results
-
-Every figure comes from a simulation of the whole channel with the core extracted from its layout (Magic,
-capacitance only) and the other blocks on the schematic, with estimated wire loads and junction areas, or from the
-model, whose parameters come from block runs on the same netlists. The channel rows are judged by
-`signoff run signoff/channel.toml`, the core's own retention by `signoff run signoff/core.toml`, and the crossing
-of ss, 1.08 V, 85 C with high passives by `signoff run signoff/slow_hot_high_rc.toml`, all in `bash .ci/run`. The datasheet's results table, `doc/datasheet.rst`, is written by `make datasheet` from a run's
-`spec/values.csv` and the figures that its benches print, and names for each figure its run and whether it comes
-from the model, the schematic or the extracted core. The stretch row for ENC is missed. `signoff/pending` lists
-every open item.
-
-The datasheet also gives the model's table over Cd, the main curves, what the move to 1.2 V changed, the largest
-DC input current and signal rate, and the departures from the specification's description.
 
 ## Tools and commands
 
@@ -69,7 +76,7 @@ that everything that failed is on the pending list.
 | `make inl-mismatch` | six mismatch samples of `inl` at every locked corner, in `build/inl_mismatch` (outside CI, which holds slow_cold) |
 | `make model` | the model's block runs and the transistors' figures at tt, then the model's table of retention, rise time and ENC over Cd (0, 30, 100, 270, 330 pF and 1 nF) with and without the bootstrap, in `build/model/tt` (`make model CORNER=fast_hot` for another corner) |
 | `make model-agreement` | the model's ENC against the transistors' at every locked corner, in `build/model/agreement` (outside CI, which holds the row at tt) |
-| `make datasheet` | the datasheet's tables in `doc/tables/` from the run in `RUN` (default `build/signoff/channel`), with `build/model/agreement` and `build/signoff/core` when they exist; `RUNS="name=folder ..."` names the runs by hand |
+| `make datasheet` | the datasheet's tables in `doc/tables/` and the README's table of results from the run in `RUN` (default `build/signoff/channel`), with `build/model/agreement` and `build/signoff/core` when they exist (the README's table needs the core run); `RUNS="name=folder ..."` names the runs by hand |
 | `make plots` | the runs behind the datasheet's plots and the plots themselves, in `doc/` (after `make model`) |
 | `make input-range` | the largest DC input current of each sign and the largest 400 fC pulse rate that the channel holds at every locked corner, in `build/input_range` (outside CI) |
 | `make sizing` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, the follower's operating points, and the follower and Cc choice, in `build/sizing` |
