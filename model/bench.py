@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: the block runs at the corner give the model's parameters and its figures at 270 pF. Without
---model-only the transistors' figures from the channel's own noise, function and rise decks are printed beside them."""
+--model-only the transistors' figures from the channel's own noise, function and rise decks, and from the
+no_bootstrap deck with the far node on board ground, are printed beside them."""
 import argparse
 import os
 import pathlib
@@ -16,22 +17,38 @@ from model.channel import Channel, interpolate
 from model.decks import ROOT, DeckError, simulate
 
 DETECTOR = 270e-12
+LARGE_DETECTOR = 1e-9
 AB_FREQUENCY = 160e3
 TEST_CHARGE = 100e-15
 START = 1e-6
 
 
+def peak_ratio(folder, numerator, denominator):
+    """Shaper peak of one waveform file over another's."""
+    bottom = pulse_peak(*read(folder / denominator), START)[0]
+    if not bottom > 0:
+        raise WaveformError(f"{denominator}: no positive pulse")
+    return pulse_peak(*read(folder / numerator), START)[0] / bottom
+
+
+def enc(folder, spectrum, pulse):
+    """ENC in electrons from an output noise spectrum and the shaper's pulse for the test charge."""
+    frequency, density = noise_enc.read_spectrum(folder / spectrum)
+    volts, _ = noise_enc.volts_per_electron(*read(folder / pulse), TEST_CHARGE, START)
+    return noise_enc.enc_electrons(frequency, density, volts)
+
+
 def transistors(folder, cells, header, netlist):
-    """ENC, retention and CSA rise of the channel on its detector, from the decks that the rows use."""
-    for deck in ("noise", "function", "rise"):
+    """ENC, retention and CSA rise of the channel on its detector, from the decks that the rows use, and ENC and
+    retention without the bootstrap."""
+    for deck in ("noise", "function", "rise", "no_bootstrap"):
         simulate(ROOT / "benches" / f"{deck}.spice", folder, cells, header, netlist)
-    frequency, density = noise_enc.read_spectrum(folder / "noise_spectrum.txt")
-    volts, _ = noise_enc.volts_per_electron(*read(folder / "noise_pulse.txt"), TEST_CHARGE, START)
-    with_cd = pulse_peak(*read(folder / "function_cd.txt"), START)[0]
-    without_cd = pulse_peak(*read(folder / "function_cd0.txt"), START)[0]
     return {
-        "enc_e": noise_enc.enc_electrons(frequency, density, volts),
-        "retention": with_cd / without_cd,
+        "enc_e": enc(folder, "noise_spectrum.txt", "noise_pulse.txt"),
+        "enc_no_bootstrap_e": enc(folder, "no_bootstrap_spectrum.txt", "no_bootstrap_pulse.txt"),
+        "retention": peak_ratio(folder, "function_cd.txt", "function_cd0.txt"),
+        "retention_no_bootstrap": peak_ratio(folder, "no_bootstrap_cd.txt", "no_bootstrap_cd0.txt"),
+        "retention_no_bootstrap_1n": peak_ratio(folder, "no_bootstrap_1n.txt", "no_bootstrap_cd0.txt"),
         "rise_ns": 1e9 * rise(*read(folder / "rise_csa.txt"), START)[0],
     }
 
@@ -43,6 +60,7 @@ def model_figures(channel):
         "enc_no_bootstrap_e": channel.enc(DETECTOR, False)[0],
         "retention": channel.retention(DETECTOR, True),
         "retention_no_bootstrap": channel.retention(DETECTOR, False),
+        "retention_no_bootstrap_1n": channel.retention(LARGE_DETECTOR, False),
         "rise_ns": 1e9 * channel.rise_time(DETECTOR, True),
         "bootstrap_gain": channel.bootstrap_gain(DETECTOR, AB_FREQUENCY),
     }
@@ -107,6 +125,10 @@ def main(argv=None):
             print(f"transistor_{name} = {value:.5g}")
         error = 100 * abs(model["enc_e"] - measured["enc_e"]) / measured["enc_e"]
         print(f"enc_error_pct = {error:.4g}")
+        error = 100 * abs(model["enc_no_bootstrap_e"] - measured["enc_no_bootstrap_e"]) / measured["enc_no_bootstrap_e"]
+        print(f"enc_no_bootstrap_error_pct = {error:.4g}")
+        for name in ("retention_no_bootstrap", "retention_no_bootstrap_1n"):
+            print(f"{name}_difference = {model[name] - measured[name]:.4g}")
     return 0
 
 
