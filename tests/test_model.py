@@ -76,6 +76,15 @@ def test_no_bootstrap_is_the_plain_csa_with_cd_at_its_input():
     assert kept == pytest.approx(1 / (1 + total / (gain * cf)), rel=3e-3)
 
 
+@pytest.mark.parametrize("gain, cd", [(1000, 270e-12), (1000, 1e-9), (300, 270e-12)])
+def test_no_bootstrap_retention_is_the_charge_shared_with_cd(gain, cd):
+    # the charge splits between (1 + A) Cf and everything else on in, Cd included
+    cin, cf = 10e-12, 2e-12
+    model = Channel(build(gain=gain, cin=cin, cf=cf))
+    held = cin + channel.PAD + (1 + gain) * cf
+    assert model.retention(cd, False) == pytest.approx(held / (held + cd), abs=2e-4)
+
+
 def test_bootstrap_takes_cd_off_the_input():
     model = Channel(build(gain=3000, cin=10e-12, cf=2e-12, cc=45e-12, gm=0.3))
     assert model.bootstrap_gain(270e-12, 160e3) > 0.9
