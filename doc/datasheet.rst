@@ -112,8 +112,9 @@ shaper (a double pole for the OTA's loop) is kept only to report its time consta
 
 Two benches run the model. ``model_blocks`` runs the block deck and the model at every corner and holds the
 bootstrap row. ``model`` adds the channel's own ``noise``, ``function`` and ``rise`` decks and prints the model's
-ENC error against them, which the specification holds at tt. ``make model-agreement`` runs it at every locked
-corner.
+ENC error against them, which the specification holds at tt. It also runs ``no_bootstrap``, the channel with the
+detector's far node on board ground, and prints the transistors' retention (270 pF and 1 nF) and ENC without the
+bootstrap beside the model's. ``make model-agreement`` runs it at every locked corner.
 
 Parameters at the five corners, from the block runs of the ``model_blocks`` bench:
 
@@ -131,8 +132,12 @@ retention and 1543, 1970, 3659, 4329 and 12249 e- at 30, 100, 270, 330 pF and 1 
 Note that most of the retention lost at 270 pF is not in the channel. The charge leaves the far node, which
 reaches the follower only through the board's 10 nF, so Cd/(Cd + Cbs) = 2.6% of it flows back through Cd. With an
 ideal CSA the model keeps 0.9737 with the bootstrap and 1.0000 without it. Without the bootstrap the whole Cd
-loads the CSA input, which costs 3.6% of the gain at tt and 7% at the hot corners, and the CSA's series noise on
-Cd raises ENC by half.
+loads the CSA input. With the detector's far node on board ground the transistors keep 0.9638 at 270 pF and
+0.8712 at 1 nF at tt, so the whole Cd costs 3.6% of the gain at tt, 3.0% at slow_cold and 5.1 to 5.2% at the hot
+corners (``no_bootstrap`` deck of the ``model`` bench, ``signoff sim signoff/channel.toml model --corner
+tt,slow_cold,fast_hot,slow_hot_low_rc,fast_hot_low_vdd -j 2 --out build/model/agreement``, extracted core). The
+model lies within 0.0021 of these at 270 pF. The CSA's series noise on Cd raises ENC at tt by 43%, to 4907 e- in
+the same run.
 
 The model's ENC lies 0.5 to 2.1% over the transistors' at the five corners (results table). Until the follower's
 two noise currents were taken with their correlation the model read 12 to 15% low, and the shaper's measured

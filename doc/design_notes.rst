@@ -713,6 +713,102 @@ Model bench at every corner twice in CI
    channel's benches come to about 118 CPU minutes before the mismatch samples, the core configuration and
    kit loading. The whole CI run was not repeated on 8 cores here, so its new time is an estimate.
 
+Retention without the bootstrap against the transistors
+   Without the bootstrap the model kept 0.9641 at 270 pF and 0.8722 at 1 nF at tt, while a transistor deck kept
+   outside the project gave 0.9394 and 0.8017 with the detector's far node on board ground. That pointed to a
+   load on ``in`` that the model lacks. The project now holds a deck for that case, ``benches/no_bootstrap.spice``.
+   It is the ``function`` deck with a 0 V source from the far node to ground, and it also takes the ``noise``
+   deck's ``.noise`` and 5 ns test charge. The ``model`` bench runs it at tt and prints the transistors'
+   retention and ENC without the bootstrap beside the model's. The transistors keep 0.9638 and 0.8712 against the
+   model's 0.9641 and 0.8722, and give 4907 e- against the model's 4917 e- (``signoff sim signoff/channel.toml
+   model_blocks model --corner tt -j 2``, model and extracted core), so the model lacks no term here and was not
+   changed. The deck's ENC lies within 1 e- of the 4906 e- that came with the low figures, so it holds the same
+   circuit, and the low retention must come from another measure. We have not found which. The peak ratio of the
+   CSA output for the CsI pulse comes closest (0.9389 and 0.7926 in the transistors, 0.9380 and 0.7898 in the
+   model, scratch runs), while retention is the ratio of shaper peaks.
+
+   A scratch AC run of the channel with the far node grounded and the charge as a 1 A source agrees with the
+   model's node voltages at ``in``, ``fg``, ``bsout`` and ``csa_out`` within 0.6% from 1 kHz to 10 MHz. The
+   follower and Cc path does not move the figure, because it loads ``in`` equally at 0 pF and at Cd and the
+   retention is a ratio of the two. The loss is the CSA's finite gain against the whole Cd. Scratch variants of
+   the deck at tt (CsI pulse, shaper peaks, extracted core unless named):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Far node and bsout
+        - 270 pF
+        - 1 nF
+      * - far node grounded, Cbs from bsout to ground
+        - 0.96388
+        - 0.87114
+      * - the same, schematic core
+        - 0.96386
+        - 0.87115
+      * - the same, core as signoff extracts it (680 instances)
+        - 0.96389
+        - 0.87115
+      * - far node grounded, bsout open at the board
+        - 0.96386
+        - 0.87125
+      * - far node grounded, bsout shorted to ground at the board
+        - 0.96392
+        - 0.87126
+
+   At the five corners the model lies within 0.0021 of the transistors at 270 pF and 0.0048 at 1 nF, and
+   its ENC without the bootstrap within 0.6% (``signoff sim signoff/channel.toml model --corner
+   tt,slow_cold,fast_hot,slow_hot_low_rc,fast_hot_low_vdd -j 2 --out build/model/agreement``, model and
+   extracted core):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Retention, model
+        - Retention, transistors
+        - At 1 nF, model
+        - At 1 nF, transistors
+        - ENC, model (e-)
+        - ENC, transistors (e-)
+      * - tt
+        - 0.9641
+        - 0.9638
+        - 0.8722
+        - 0.8712
+        - 4917
+        - 4907
+      * - slow_cold
+        - 0.9705
+        - 0.9699
+        - 0.8947
+        - 0.8926
+        - 4258
+        - 4234
+      * - fast_hot
+        - 0.9467
+        - 0.9487
+        - 0.8184
+        - 0.8232
+        - 5744
+        - 5734
+      * - slow_hot_low_rc
+        - 0.9483
+        - 0.9480
+        - 0.8229
+        - 0.8219
+        - 5940
+        - 5926
+      * - fast_hot_low_vdd
+        - 0.9463
+        - 0.9480
+        - 0.8169
+        - 0.8209
+        - 5832
+        - 5818
+
+   The unit tests now check the retention without the bootstrap of a flat open-loop gain A against the charge
+   shared between (1 + A) Cf and Cd.
+
 ENC stretch
 -----------
 
