@@ -377,7 +377,8 @@ The state found by the pseudo-transient at ss, 1.08 V, 85 C with high passives i
    single-finger transistors in place of four multi-finger ones and the dummies, dynamic and true gmin stepping both fail, and
    source stepping stalls at 0.030 V of supply. Both cores reach the same solution (``in`` 0.6712 V and
    ``fold`` 0.2452 V on each), so the extracted wiring does not move the DC point. The operating point still
-   does not converge at this crossing with the extracted core, so the item stays open.
+   does not converge at this crossing with the extracted core, so the item stays open. The merged netlist
+   later removed the failure (Merged extracted netlist).
 
 The operating point at ss, 1.08 V, 85 C with high passives fails on tolerance, not on a state (open)
    With one state found, the failure is the solver's. From decks taken from ``signoff sim`` run folders of
@@ -974,3 +975,124 @@ KLU fails operating points
    KLU orders the matrix from its structure alone, and none of the four samples above filled its matrix with it.
    But its operating point failed at nominal slow_cold ("Too many iterations without convergence") and took
    gmin stepping in sample 2, so it is not used.
+
+Merged extracted netlist
+------------------------
+
+The channel's configurations simulate the extracted core as one instance per device. ``make extracted`` draws the
+core, runs ``signoff extract signoff/core.toml core`` and passes Magic's netlist through ``layout/merge.py``,
+which writes ``build/extracted/core_merged.spice``. Fingers with the same model, gate, bulk, drain and source
+pair (in either order), w, l and other parameters become one instance with ``m`` equal to their count. Each
+junction area and perimeter is averaged per node, so a finger drawn with drain and source swapped adds its drain
+area to the device's source. Every capacitor and cap_cmim plate is kept as Magic wrote it. This is the
+parallel-device reduction that extraction flows make before simulation (Magic's ``ext2spice merge`` is one). The
+680 fingers of the input device, the follower, the replica and their dummies become five instances, and the
+sparse solver no longer fills in among them (Solver, above). ``signoff/core.toml`` keeps signoff's own netlist,
+so every CI run still simulates the unmerged extraction once, in the core's retention row.
+
+One mismatch draw now serves a whole device where each finger took its own. The kit's MOS subcircuit scales its
+mismatch with 1/sqrt(m w l), so the draw has the whole device's sigma, and the six samples of a row are another
+six draws of the same spread. The three-sigma rows moved accordingly (``bsout_window_low`` -45.1 mV where the
+unmerged netlist gave -26.4 mV, ``folding_device_margin`` -99.0 against -77.0 mV in an earlier run), which is why
+those rows need margin and not a lucky draw.
+
+Equivalence at the five corners
+   ``function``, ``noise`` and ``supply`` were run once on each netlist with
+   ``signoff sim signoff/channel.toml function noise supply --corner tt,slow_cold,fast_hot,slow_hot_low_rc,fast_hot_low_vdd --samples 0``,
+   in a copy without the ``extracted`` key (signoff's netlist, four runs at a time) and in the project
+   (merged, two runs at a time). The other blocks are on the schematic in both. Times are from each run's deck
+   to the end of its log.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Retention (signoff's / merged)
+        - ENC, e-
+        - Supply, mA
+        - Largest DC level change
+        - Largest margin change
+        - Seconds a run (function, noise, supply)
+      * - tt
+        - 0.97273 / 0.97281
+        - 3440.9 / 3440.2
+        - 2.3862 / 2.3862
+        - 0.34 mV (``fg``)
+        - 0.43 mV
+        - 84, 37, 12 / 6, 3, 1
+      * - slow_cold
+        - 0.97268 / 0.97283
+        - 2924.4 / 2922.3
+        - 2.2677 / 2.2680
+        - 0.97 mV (``fg``)
+        - 1.62 mV (``bsout`` low side)
+        - 65, 32, 10 / 6, 3, 1
+      * - fast_hot
+        - 0.97252 / 0.97241
+        - 4219.1 / 4219.2
+        - 2.4859 / 2.4859
+        - 0.05 mV (``fg``)
+        - 0.05 mV
+        - 134, 38, 11 / 6, 3, 1
+      * - slow_hot_low_rc
+        - 0.97235 / 0.97227
+        - 4026.0 / 4026.5
+        - 2.4320 / 2.4320
+        - 0.15 mV (``fg``)
+        - 0.21 mV
+        - 64, 33, 10 / 7, 3, 1
+      * - fast_hot_low_vdd
+        - 0.97248 / 0.97240
+        - 4212.0 / 4212.5
+        - 2.4377 / 2.4377
+        - 0.01 mV (``out``)
+        - 0.01 mV
+        - 68, 32, 10 / 5, 3, 1
+
+   Every other printed level and margin (``in``, ``csa_out``, ``fold``, ``boost``, the sink, cascode, load,
+   reference cascode and tail margins) is the same to the printed digit. Retention moves by at most 0.00015 and
+   ENC by 2.1 e-, both inside what the solver's tolerances give between two runs of one circuit.
+
+``fg`` moves by 1 mV when cold
+   ``fg`` is held only by its bias diode and the follower's gate current, a few picoamperes through about a
+   gigaohm at slow_cold, so the operating point fixes it only to about abstol (1 pA) times that resistance. With
+   ``abstol=1e-15`` the merged netlist gives ``fg`` 0.37700 V at slow_cold against 0.37702 V with the default,
+   and the ``bsout`` window and folding margin follow within 0.03 mV. The unmerged netlist, which converges
+   more loosely on its 680 fingers, gave 0.37799 V. The difference is the solver's tolerance on that node and
+   not the circuit, so the merged netlist is used.
+
+The crossing converges
+   On the merged netlist the operating point at ss, 1.08 V, 85 C with high passives converges at the channel's
+   ``reltol=1e-4`` with no gmin stepping. ``signoff run signoff/slow_hot_high_rc.toml`` meets all three of its
+   rows in 45 s on two cores: retention 0.97285, start-up 0.99994 and power-up 0.99996.
+
+Six mismatch samples of ``inl`` at every corner
+   ``make inl-mismatch JOBS=2`` (merged netlist, fixed seeds) finished the 30 samples in 6 minutes, where three
+   samples at ``slow_hot_low_rc`` alone had run past the limit on the unmerged netlist. INL in percent of full
+   scale:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Nominal
+        - Samples 1 to 6
+      * - tt
+        - 0.349
+        - 0.377, 0.321, 0.366, 0.302, 0.368, 0.361
+      * - slow_cold
+        - 0.538
+        - 0.550, 0.497, 0.545, 0.484, 0.543, 0.552
+      * - fast_hot
+        - 0.139
+        - 0.162, 0.117, 0.162, 0.096, 0.154, 0.152
+      * - slow_hot_low_rc
+        - 0.313
+        - 0.336, 0.282, 0.326, 0.265, 0.326, 0.324
+      * - fast_hot_low_vdd
+        - 0.227
+        - 0.257, 0.200, 0.245, 0.179, 0.244, 0.239
+
+   The worst sample is 0.552% at slow_cold, against the specification's 1%. The mismatch figures taken under
+   the unmerged netlist (0.63 to 0.71% at slow_cold, Solver) predate the shaper in rppd and Cc at 75 pF, so
+   they are not compared with these.

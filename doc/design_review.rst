@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit existed, and a second set of cases was worked through later, still on the
 plan alone. The first complete channel then gave a third set, and the bias and booster change a fourth, each
 reviewed before it was built. The signed-off channel gave a fifth set (X1 to X9), and the change of the
-follower's reference that answers two of them a sixth (Y1 to Y3), reviewed before it was built. Each finding below is a concrete failing case, and the last column names the test or
+follower's reference that answers two of them a sixth (Y1 to Y3), reviewed before it was built. The range work
+gave a seventh (Z1 to Z6). Each finding below is a concrete failing case, and the last column names the test or
 run that covers it. In the first two tables the figures come from ``signoff run signoff/channel.toml`` on the
 first complete channel (schematic, four corners). In the last two they come from ``signoff sim`` of every bench of
 ``signoff/channel.toml`` at the five corners, with the core extracted from its layout and the other blocks on the
@@ -377,3 +378,67 @@ scratch copy on the schematic.
      - minor
      - Rewritten with the change, which is not in the product.
      - none
+
+Findings on the range work
+--------------------------
+
+The landing of the range work was worked through with clean-clone CI runs and ``signoff sim`` of scratch copies,
+with the core as signoff extracts it and as one instance per device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - CI was not reliably green. ``shaper_phase_margin`` at slow_cold ran past signoff's 30-minute limit in one
+       clean-clone run, because the sparse solver filled in among the 680 single-finger instances of the
+       extracted core.
+     - serious
+     - ``make extracted`` merges signoff's extraction into one instance per device (``layout/merge.py``, with
+       its tests), and ``signoff/channel.toml`` and ``signoff/slow_hot_high_rc.toml`` name that netlist as the
+       core's ``extracted``. The layout faults rebuild it. ``function``, ``noise`` and ``supply`` agree at the
+       five corners on both netlists (design notes, Merged extracted netlist).
+     - ``tests/test_merge.py``; the equivalence table; ``signoff run signoff/channel.toml`` in 2.4 minutes on
+       six cores
+   * - Z2
+     - The operating point at ss, 1.08 V, 85 C with high passives failed, so ``crossing_gain_retention`` and
+       ``crossing_startup`` stayed open.
+     - serious
+     - As Z1. On the merged netlist the crossing meets retention 0.97285, start-up 0.99994 and power-up 0.99996
+       at ``reltol=1e-4``, with no solver option.
+     - ``signoff run signoff/slow_hot_high_rc.toml`` (45 s)
+   * - Z3
+     - The ``bsout`` window and the folding device miss three sigma, and crossings thin the reference cascode
+       and OTA tail further. The shunt carries the difference of two currents near 1 mA.
+     - serious
+     - Open. On the merged netlist the rows give -45.1 mV (``bsout_window_low``), -99.0 mV (folding device),
+       -69.5 mV (reference cascode) and -4.6 mV (OTA tail) at three sigma. The follower and OTA changes are to
+       be landed on this netlist and judged by these rows.
+     - ``bsout_window_low``, ``folding_device_margin``, ``reference_cascode_margin``, ``ota_tail_margin``
+       (pending)
+   * - Z4
+     - CI took 32.6 to 35.2 minutes, and a failed run 57.
+     - minor
+     - As Z1.
+     - CI time of two clean-clone runs (README)
+   * - Z5
+     - The model's retention without the bootstrap read 0.9641 at tt and 270 pF against 0.9394 quoted for the
+       transistors.
+     - minor
+     - A transistor deck with the detector's far node on board ground (``benches/no_bootstrap.spice``, run by
+       the ``model`` bench) gives 0.9638 at 270 pF and 0.8712 at 1 nF at tt, within 0.0003 and 0.0010 of the
+       model, so no term was missing. The quoted pair was not reproduced by any tie-off of the far node or
+       ``bsout`` or by either netlist. The CSA output's own peak ratio (0.9389 and 0.7926) comes closest. The
+       datasheet's sentence on what the whole Cd costs now follows the transistors.
+     - ``model`` bench at tt (``retention_no_bootstrap_difference``); ``tests/test_model.py``
+   * - Z6
+     - The README had no table of results.
+     - minor
+     - ``make datasheet`` writes the README's table of results from the runs it names, with each row's worst
+       corner, verdict and run.
+     - ``tests/test_tables.py``; README

@@ -34,7 +34,8 @@ upper one and the one nearest a bound for a range. The status is signoff's own v
 channel rows come from `signoff run signoff/channel.toml` and the core's own retention from
 `signoff run signoff/core.toml`, both in `bash .ci/run`. Extracted core means the whole channel with the core
 extracted from its layout (Magic, capacitance only) and the other blocks on the schematic, with estimated wire loads
-and junction areas. The model's agreement compares the model's ENC, whose parameters come from block runs on the
+and junction areas. The channel's configurations simulate that extraction with its parallel fingers merged into one
+instance per device (`make extracted`), and the core's own configuration simulates it as Magic writes it. The model's agreement compares the model's ENC, whose parameters come from block runs on the
 same netlists, with that of the transistors. The crossing of ss, 1.08 V, 85 C with high passives is judged apart by
 `signoff run signoff/slow_hot_high_rc.toml`, and `signoff/pending` lists every open item.
 
@@ -72,6 +73,7 @@ that everything that failed is on the pending list.
 | `make` | runs every bench of the whole channel at the typical corner and prints its figures (`CORNER=fast_hot make` for another corner) |
 | `make test` | the unit tests, then `signoff run` on each configuration in `signoff/` |
 | `make layout` | writes the core's layout, `build/gds/core.gds`, and prints its area (`make layout-png` redraws `doc/core_layout.png`) |
+| `make extracted` | extracts the core (`signoff extract`) and merges its fingers into one instance per device, `build/extracted/core_merged.spice`, which the channel's configurations simulate |
 | `make crossings` | every bench at the crossings of the supply, temperature and passive ranges that no locked corner holds, in `build/crossings`, the start-up there again with a 1 ms ramp, and the power-up of `slow_hot_high_rc` with both ramps (outside CI) |
 | `make inl-mismatch` | six mismatch samples of `inl` at every locked corner, in `build/inl_mismatch` (outside CI, which holds slow_cold) |
 | `make model` | the model's block runs and the transistors' figures at tt, then the model's table of retention, rise time and ENC over Cd (0, 30, 100, 270, 330 pF and 1 nF) with and without the bootstrap, in `build/model/tt` (`make model CORNER=fast_hot` for another corner) |
