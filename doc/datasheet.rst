@@ -39,8 +39,8 @@ Results
 Every table of figures in this datasheet is written by ``make datasheet`` (``doc/tables.py``) from the folders of
 signoff runs: the rows that ``signoff run`` or ``signoff sim`` judged, from the run's ``spec/values.csv``, and the
 figures that the same run's benches printed beside them. Each line names its run and its source. Extraction means
-the whole channel with the core extracted from its layout (Magic, capacitance only) and the other blocks on the
-schematic with estimated wire loads. Schematic means every block on its schematic. Model means the model of the
+the whole channel with the core extracted from its layout (Magic, capacitance only), its parallel fingers merged
+into one instance per device (``make extracted``), and the other blocks on the schematic with estimated wire loads. Schematic means every block on its schematic. Model means the model of the
 next section, with its parameters from the block runs of the same run. "not run" marks a corner that the run did
 not reach, and an empty cell a corner that the row does not name.
 
@@ -139,7 +139,8 @@ tt,slow_cold,fast_hot,slow_hot_low_rc,fast_hot_low_vdd -j 2 --out build/model/ag
 model lies within 0.0021 of these at 270 pF. The CSA's series noise on Cd raises ENC at tt by 43%, to 4907 e- in
 the same run.
 
-The model's ENC lies 0.5 to 2.1% over the transistors' at the five corners (results table). Until the follower's
+The model's ENC lies 0.8 to 1.7% over the transistors' at the five corners (the same five-corner run of the
+``model`` bench). Until the follower's
 two noise currents were taken with their correlation the model read 12 to 15% low, and the shaper's measured
 response in place of its fit moved it by under 1%.
 
@@ -165,7 +166,8 @@ The follower's body effect
    own n-well tied to ``bsout``, so its gain from ``fg`` to ``bsout`` is 0.987 to 0.990 over corners (model
    parameters). Ab at 270 pF and 160 kHz is 0.964 to 0.968 (``model_blocks`` in the clean-clone CI run of the
    channel), set mostly by the Cc divider. ``bsout`` keeps about 15 mV over its lower limit at ``slow_hot_low_rc``
-   nominally, and under mismatch three sigma falls to -26.4 mV there (the ``bsout_window_low`` row, open).
+   nominally, and under mismatch three sigma falls to -45.1 mV there (the ``bsout_window_low`` row of the clean-clone CI run,
+open).
 
 The bootstrap buffer's noise
    The follower's noise is the known weakness of the circuit, and at 1.2 V there is no room to degenerate it. Its

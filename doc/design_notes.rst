@@ -1051,15 +1051,34 @@ Equivalence at the five corners
 
    Every other printed level and margin (``in``, ``csa_out``, ``fold``, ``boost``, the sink, cascode, load,
    reference cascode and tail margins) is the same to the printed digit. Retention moves by at most 0.00015 and
-   ENC by 2.1 e-, both inside what the solver's tolerances give between two runs of one circuit.
+   ENC by 2.1 e- (0.07%), both with ``fg`` at slow_cold, which the next paragraph explains.
 
 ``fg`` moves by 1 mV when cold
-   ``fg`` is held only by its bias diode and the follower's gate current, a few picoamperes through about a
-   gigaohm at slow_cold, so the operating point fixes it only to about abstol (1 pA) times that resistance. With
-   ``abstol=1e-15`` the merged netlist gives ``fg`` 0.37700 V at slow_cold against 0.37702 V with the default,
-   and the ``bsout`` window and folding margin follow within 0.03 mV. The unmerged netlist, which converges
-   more loosely on its 680 fingers, gave 0.37799 V. The difference is the solver's tolerance on that node and
-   not the circuit, so the merged netlist is used.
+   ``fg`` is held by its bias diode, about 135 MOhm at slow_cold (1 pA injected into it moves it by 0.135 mV in
+   the merged ``function`` deck), so its level is the most sensitive one in the channel. The move is not the
+   solver's tolerance. With ``abstol=1e-15`` or with ``reltol=1e-6`` each netlist's operating point puts ``fg``
+   within 0.01 mV of its value under the channel's options (merged 0.37700 V, signoff's 0.37799 V). It follows
+   how the follower's 400 fingers are written, with the rest of the merged netlist unchanged:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Follower written as
+        - ``fg`` at slow_cold, V
+      * - one instance, m=400 (either orientation)
+        - 0.37702
+      * - 200 fingers in each orientation (signoff's netlist)
+        - 0.37799
+      * - 400 single instances, one orientation
+        - 0.37894
+
+   All three describe the same device, so the spread comes from how ngspice evaluates and sums many identical
+   PSP instances, not from the circuit. We did not find the mechanism. An operating point of the follower alone
+   at its slow_cold levels gives 281.26 pA of gate current as one instance and 280.90 pA as 400, which accounts
+   for only 0.05 mV at ``fg``. ``bsout`` and the shunt gate follow ``fg`` (1.9 and 1.3 mV between the first and
+   last rows), and every node not tied to them stays within 0.14 mV. At the other corners the move is at most 0.34 mV.
+   The move is small against the ``bsout`` window's nominal margin (15.6 mV at ``slow_hot_low_rc``) and is
+   inside the spread that the mismatch rows judge, so the merged netlist is used.
 
 The crossing converges
    On the merged netlist the operating point at ss, 1.08 V, 85 C with high passives converges at the channel's

@@ -24,7 +24,24 @@ Positive charge enters `in`, the CSA output steps down and the inverting shaper 
 ## Results
 
 <!-- results: written by make datasheet (doc/tables.py) -->
-This table is written by `make datasheet` from a signoff run of the channel and one of the core, and no such run has written it yet.
+| Figure | Limit | Worst | Where | Status | Run | Source |
+|---|---|---|---|---|---|---|
+| Gain retention at 270 pF | at least 0.92 | 0.9723 | slow_hot_low_rc | met | channel | extracted core |
+| ENC at 270 pF (e- rms) | at most 6000 | 4219 | fast_hot | met | channel | extracted core |
+| CSA rise time at 270 pF (ns) | at most 80 | 17.5 | slow_hot_low_rc | met | channel | extracted core |
+| CSA phase margin (deg) | at least 45 | 61.4 | slow_cold, Cd 0 | met | channel | extracted core |
+| Booster phase margin (deg) | at least 45 | 70.6 | fast_hot, Cd 330 pF | met | channel | extracted core |
+| Follower phase margin (deg) | at least 45 | 62.9 | fast_hot, Cd 330 pF | met | channel | extracted core |
+| Shaper phase margin (deg) | at least 45 | 82.6 | slow_cold | met | channel | extracted core |
+| INL, 10 to 400 fC (%) | at most 1 | 0.54 | slow_cold | met | channel | extracted core |
+| Supply current (mA) | at most 4.2 at tt | 2.39 | tt | met | channel | extracted core |
+| Start-up, peak after ramp over settled | 0.97 to 1.03 | 0.9999 | slow_cold | met | channel | extracted core |
+| ENC at 270 pF, stretch (e- rms) | at most 4000 (stretch) | 4219 | fast_hot | missed | channel | extracted core |
+| Gain retention at 270 pF, stretch | at least 0.97 (stretch) | 0.9723 | slow_hot_low_rc | met | channel | extracted core |
+| Gain retention, core configuration | at least 0.92 | 0.9724 | slow_hot_low_rc | met | core | extracted core |
+| Model ENC against the transistors' (%) | at most 15 at tt | 1.2 | tt | met | channel | model and extracted core |
+
+The runs are channel (`build/signoff/channel`, signoff run, values.csv written 2026-12-24 02:24 UTC) and core (`build/signoff/core`, signoff run, values.csv written 2026-12-24 02:24 UTC).
 <!-- end of results -->
 
 The table is written between its two marker lines by `make datasheet` (`doc/tables.py`) from the folders of signoff
@@ -84,6 +101,8 @@ that everything that failed is on the pending list.
 | `make sizing` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, the follower's operating points, and the follower and Cc choice, in `build/sizing` |
 
 CI runs `.ci/run`, which installs the Python packages, prints `signoff/pending` and calls `make test`.
+On a clean clone with an empty HOME, `bash .ci/run` took 7.7 minutes on 8 cores (commit 96714e1). The channel
+ended SIGNOFF OPEN with only pending rows failing, and the core and the crossing ended SIGNOFF PASS.
 
 ## Documents
 
