@@ -1082,7 +1082,7 @@ Equivalence at the five corners
 
 The crossing converges
    On the merged netlist the operating point at ss, 1.08 V, 85 C with high passives converges at the channel's
-   ``reltol=1e-4`` with no gmin stepping. ``signoff run signoff/slow_hot_high_rc.toml`` meets all three of its
+   ``reltol=1e-4`` through ngspice's own dynamic gmin stepping, with no solver option of ours. ``signoff run signoff/slow_hot_high_rc.toml`` meets all three of its
    rows in 45 s on two cores: retention 0.97285, start-up 0.99994 and power-up 0.99996.
 
 Six mismatch samples of ``inl`` at every corner

@@ -101,8 +101,9 @@ that everything that failed is on the pending list.
 | `make sizing` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, the follower's operating points, and the follower and Cc choice, in `build/sizing` |
 
 CI runs `.ci/run`, which installs the Python packages, prints `signoff/pending` and calls `make test`.
-On a clean clone with an empty HOME, `bash .ci/run` took 7.7 minutes on 8 cores (commit 96714e1). The channel
-ended SIGNOFF OPEN with only pending rows failing, and the core and the crossing ended SIGNOFF PASS.
+On clean clones with an empty HOME, `bash .ci/run` took 7.7 minutes (commit 96714e1) and 6.0 minutes
+(commit 095e917) on 8 cores. In both runs the channel ended SIGNOFF OPEN with only pending rows failing, and the
+core and the crossing ended SIGNOFF PASS.
 
 ## Documents
 
