@@ -112,8 +112,8 @@ def merge(text):
         first, second = sorted((drain, source))
         key = (model, gate, bulk, first, second, width, length, rest)
         if key not in groups:
-            groups[key] = {"name": name, "drain": drain, "source": source, "params": (words[-1], rest),
-                           "count": 0, "sums": {}}
+            groups[key] = {"name": name, "drain": drain, "source": source, "model": words[-1], "count": 0,
+                           "sums": {}}
             order.append(key)
         group = groups[key]
         group["count"] += count
@@ -133,7 +133,7 @@ def text_of(entry, groups):
     if kind == "line":
         return value
     group = groups[value]
-    model, gate, bulk, _, _, width, length, _ = value
+    _, gate, bulk, _, _, width, length, rest = value
     drain, source, count = group["drain"], group["source"], group["count"]
     area_d, perimeter_d = (total / count for total in group["sums"][drain])
     if drain == source:
@@ -142,9 +142,8 @@ def text_of(entry, groups):
         perimeter_d = perimeter_s = perimeter_d / 2
     else:
         area_s, perimeter_s = (total / count for total in group["sums"][source])
-    spelled, rest = group["params"]
     extra = "".join(f" {key}={val}" for key, val in rest)
-    return (f"{group['name']} {drain} {gate} {source} {bulk} {spelled} w={width:.6g} l={length:.6g} m={count:g}"
+    return (f"{group['name']} {drain} {gate} {source} {bulk} {group['model']} w={width:.6g} l={length:.6g} m={count:g}"
             f" ad={area_d:.6g} as={area_s:.6g} pd={perimeter_d:.6g} ps={perimeter_s:.6g}{extra}")
 
 
