@@ -44,7 +44,7 @@ Positive charge enters `in`, the CSA output steps down and the inverting shaper 
 The runs are channel (`build/signoff/channel`, signoff run, values.csv written 2026-12-24 02:24 UTC) and core (`build/signoff/core`, signoff run, values.csv written 2026-12-24 02:24 UTC).
 <!-- end of results -->
 
-The table is written between its two marker lines by `make datasheet` (`doc/tables.py`) from the folders of signoff
+The table above comes from the clean-clone CI run of commit 96714e1. It is written between its two marker lines by `make datasheet` (`doc/tables.py`) from the folders of signoff
 runs, and edits to it are overwritten. Each row takes its figures from the first run that holds it. The worst value
 is taken over the corners at which the row is judged, and is the smallest for a lower limit, the largest for an
 upper one and the one nearest a bound for a range. The status is signoff's own verdict from the same run. The
