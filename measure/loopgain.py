@@ -41,18 +41,29 @@ def loop_gain(voltage_run, current_run):
 
 
 def phase_margin(frequency, gain):
+    """Return the last unity crossover and the smallest margin over every unity crossing.
+
+    A loop with a slower loop nested inside it can start under 1, cross 1 upward, and cross back down in band. Each
+    crossing is judged by how far its phase, taken from the phase at the lowest frequency, stays from 180 degrees.
+    """
     magnitude = np.abs(gain)
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    if magnitude[0] <= 1:
-        raise LoopError(f"loop gain is {magnitude[0]:.3g} at the lowest frequency: no crossover to judge")
-    below = np.nonzero(magnitude < 1)[0]
-    if not len(below):
-        raise LoopError("loop gain stays above 1 over the whole sweep")
-    k = below[0]
-    position = np.log(magnitude[k - 1]) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
-    crossover = math.exp(np.log(frequency[k - 1]) + position * (np.log(frequency[k]) - np.log(frequency[k - 1])))
-    phase_at = phase[k - 1] + position * (phase[k] - phase[k - 1])
-    return crossover, 180 + phase_at - 360 * round(phase[0] / 360)
+    phase = phase - 360 * round(phase[0] / 360)
+    above = magnitude > 1
+    edges = np.nonzero(above[:-1] != above[1:])[0]
+    if not len(edges):
+        if above[0]:
+            raise LoopError("loop gain stays above 1 over the whole sweep")
+        raise LoopError(f"loop gain stays under 1 over the whole sweep ({magnitude[0]:.3g} at the lowest frequency)")
+    if above[-1]:
+        raise LoopError("loop gain is above 1 at the top of the sweep: the last crossover lies outside it")
+    margins = []
+    for k in edges:
+        position = np.log(magnitude[k]) / (np.log(magnitude[k]) - np.log(magnitude[k + 1]))
+        crossover = math.exp(np.log(frequency[k]) + position * (np.log(frequency[k + 1]) - np.log(frequency[k])))
+        phase_at = phase[k] + position * (phase[k + 1] - phase[k])
+        margins.append(180 - abs(phase_at))
+    return crossover, min(margins)
 
 
 def gain_at(frequency, gain, at):

@@ -112,3 +112,70 @@ def test_command_prints_gain_in_band(tmp_path, capsys):
     assert loopgain.main(["pm_deg=csa", "--at", "2e5", "--dir", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert float(out.split("csa_200khz_db = ")[1].split()[0]) == pytest.approx(31.5, abs=0.2)
+
+
+def nested(t0, zeros, poles):
+    """T = t0 * prod(1 + s/z) / prod(1 + s/p), frequencies in Hz: under 1 at DC when a slower loop takes over."""
+    s = 2j * math.pi * FREQUENCY
+    gain = t0 * np.ones_like(s)
+    for zero in zeros:
+        gain = gain * (1 + s / (2 * math.pi * zero))
+    for pole in poles:
+        gain = gain / (1 + s / (2 * math.pi * pole))
+    return gain
+
+
+def exact_margins(t0, zeros, poles):
+    frequency = np.logspace(2, 10, 400001)
+    s = 2j * math.pi * frequency
+    gain = t0 * np.ones_like(s)
+    for zero in zeros:
+        gain = gain * (1 + s / (2 * math.pi * zero))
+    for pole in poles:
+        gain = gain / (1 + s / (2 * math.pi * pole))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    above = np.abs(gain) > 1
+    edges = np.nonzero(above[:-1] != above[1:])[0]
+    return [180 - abs(phase[k]) for k in edges]
+
+
+def test_nested_loop_is_judged_at_both_crossings():
+    # 0.3 at DC, a zero at 1 kHz, poles at 200 kHz, 1 MHz and 30 MHz: up through 1 near 3.2 kHz with about
+    # +72 deg, down near 37 MHz.
+    shape = (0.3, [1e3], [2e5, 1e6, 3e7])
+    crossover, margin = margin_of(nested(*shape), 1e3, 1e6)
+    expected = exact_margins(*shape)
+    assert len(expected) == 2
+    assert expected[0] == pytest.approx(180 - 72.5, abs=2)
+    assert margin == pytest.approx(min(expected), abs=0.5)
+    assert 3e7 < crossover < 4.5e7
+
+
+def test_worst_crossing_is_taken_in_either_order():
+    # A double zero puts the upward crossing near +130 deg, the worse one. Four poles close together put the
+    # downward crossing further round instead.
+    worse_low = (0.05, [1e3, 1e3], [2e4, 2e4, 1e6, 1e9])
+    worse_high = (0.3, [1e3], [1e5, 1e6, 2e6])
+    low = margin_of(nested(*worse_low), 1e3, 1e6)[1]
+    high = margin_of(nested(*worse_high), 1e3, 1e6)[1]
+    low_expected = exact_margins(*worse_low)
+    high_expected = exact_margins(*worse_high)
+    assert low_expected[0] < low_expected[-1] and high_expected[-1] < high_expected[0]
+    assert low == pytest.approx(low_expected[0], abs=0.5)
+    assert high == pytest.approx(high_expected[-1], abs=0.5)
+
+
+def test_loop_under_one_everywhere_fails():
+    with pytest.raises(loopgain.LoopError, match="under 1"):
+        margin_of(nested(0.3, [], [1e5]), 1e3, 1e6)
+
+
+def test_loop_above_one_at_the_top_fails():
+    with pytest.raises(loopgain.LoopError, match="top of the sweep"):
+        margin_of(nested(0.3, [1e3], [1e5, 1e12]), 1e3, 1e6)
+
+
+def test_crossing_past_180_is_negative_not_wrapped():
+    # Four poles take the downward crossing to about -196 deg: an unstable loop, not a 16 deg margin.
+    margin = margin_of(nested(0.3, [1e3], [1e5, 3e5, 1e6, 2e6]), 1e3, 1e6)[1]
+    assert margin == pytest.approx(-15.9, abs=0.5)
