@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
-BENCHES = function noise rise csa_loop booster_loop follower_loop shaper_loop inl supply startup
+BENCHES = function noise rise csa_loop booster_loop follower_loop shaper_loop inl supply startup refloop senseloop
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= 8
@@ -24,8 +24,8 @@ sizing:
 
 # every bench at the crossings of the ranges that no locked corner holds, outside CI; table in build/crossings
 CROSSINGS = slow_hot_high_rc,slow_cold_high_vdd,fast_cold_low_vdd,fast_hot_high_rc,typical_cold_low_vdd,typical_cold_high_vdd,typical_hot_low_vdd,typical_hot_high_vdd
-# The second run repeats the start-up with a 1 ms supply ramp, and the third powers up the crossing whose operating
-# point does not converge with both ramps. Each runs even when one before it misses a row.
+# The second run repeats the start-up with a 1 ms supply ramp, and the third powers up ss, 1.08 V, 85 C with high
+# passives from 0 V with both ramps. Each runs even when one before it misses a row.
 crossings: benches/csi_pulse.spice extracted
 	@status=0; \
 	$(SIGNOFF) sim benches/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings || status=1; \

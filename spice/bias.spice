@@ -36,13 +36,15 @@ xrcpfilter cpref vcp vss rhigh w=0.5u l=50u b=31
 xccpfilter vcp vdd cap_cmim w=81.6u l=81.6u
 
 * follower replica
-* bgtop is where bsout should sit: the shunt's Vgs plus a fixed 0.25 V. bsout has to clear the shunt
+* bgtop is where bsout should sit: the shunt's Vgs plus about 0.26 V. bsout has to clear the shunt
 * by 0.1 V at the hot corners and stay under vdd - 0.2 V at slow_cold, where vbg also needs 0.1 V.
 * A follower replica at the follower's density takes off its Vsg, and a diode at the fg diode's
 * density takes off that path's drop.
-xmbgfeed bgtop vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2          ; 2 units, 10 uA each way
-xrbgmargin bgtop bglevel vss rppd w=1u l=54u b=1                  ; 28 kOhm, 0.25 V at 9 uA within 10% over corners
-xmbglevel bglevel bglevel vss vss sg13_lv_nmos w=1.2u l=2u ng=1   ; the shunt's L and density
+* The margin current is the feed less the replica's sink. With a 2-unit feed it spread by 6% over six
+* samples and moved bgtop by 16 mV, so the feed is five units and the margin branch carries four.
+xmbgfeed bgtop vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=5          ; 5 units, 4 to the margin and 1 to the replica
+xrbgmargin bgtop bglevel vss rppd w=1u l=12.5u b=1                ; 0.23 to 0.27 V at 4 units over corners
+xmbglevel bglevel bglevel vss vss sg13_lv_nmos w=4.8u l=2u ng=4   ; four shunt fingers at one unit each
 xmbgfollower bgtarget bgtarget bgtop bgtop sg13_lv_pmos w=40u l=0.3u ng=4   ; 1/100 of the follower, gm/ID 24
 xmbgsink bgtarget vbn vss vss sg13_lv_nmos w=4u l=1u ng=1
 xmbgdiode vbg vbg bgtarget bgtarget sg13_lv_pmos w=200u l=0.5u ng=20       ; 100 x the fg diode

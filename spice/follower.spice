@@ -1,7 +1,7 @@
 * Bootstrap follower: source, drain-current loop, drain sink and the fg bias path
 .subckt follower vdd vss fg bsout fd vbp vbg
 
-* Every PMOS here runs from a filtered copy of vbp. Unfiltered, the 109-unit source and the
+* Every PMOS here runs from a filtered copy of vbp. Unfiltered, the 106-unit source and the
 * 105-unit sink carry about a hundred times the noise of the bias diode straight into bsout.
 * The NMOS side is referenced locally so that it can be degenerated.
 
@@ -11,10 +11,10 @@ xcpgate1 pgate vdd cap_cmim w=81.6u l=81.6u        ; 2 x 10 pF, corner 3.5 kHz
 xcpgate2 pgate vdd cap_cmim w=81.6u l=81.6u
 
 * source into bsout
-xmsource bsout pgate vdd vdd sg13_lv_pmos w=872u l=1u ng=109   ; 109 units, 1.05 mA = follower + shunt, gm/ID 10 (pmos_L1)
+xmsource bsout pgate vdd vdd sg13_lv_pmos w=848u l=1u ng=106   ; 106 units, 1.02 mA = follower + shunt, gm/ID 10 (pmos_L1)
 
 * shunt
-xmshunt bsout shuntgate vss vss sg13_lv_nmos w=8u l=2u ng=2    ; 66 uA (42 to 92 uA), gm 0.4 mS, kept low so the loop crosses near 6 MHz with Cd 330 pF
+xmshunt bsout shuntgate vss vss sg13_lv_nmos w=7.2u l=2u ng=6    ; six units (57 to 61 uA) held by the sense loop, gm 0.4 mS for a 6 MHz crossover at 330 pF
 
 * folding device and its load
 * The follower drain fd goes into the source of a common-gate NMOS, so fd stays quiet and
@@ -29,7 +29,7 @@ xrload vdd loadsource vss rhigh w=3u l=3.3u                       ; 1.7 kOhm, 75
 xmloadtop shuntgate pgate loadsource vdd sg13_lv_pmos w=120u l=1u ng=15   ; 15 units degenerated to 45 uA
 
 * drain sink
-* The degeneration sets the sink's ratio to the reference, which has one of these resistors. At
+* The degeneration sets the sink's ratio to the reference, which has three of these resistors. At
 * 1/2 um their 3.5% mismatch gave the shunt current a sigma of 40 uA at slow_cold, enough to cut it
 * off, so each is drawn 4/8.6 um for the same 3 kOhm.
 xmsink fd sinkgate sinksource vss sg13_lv_nmos w=420u l=1u ng=105       ; 105 units, 1.02 mA = follower + folding device, gm/ID 13.6 (nmos_L1 13.3)
@@ -56,13 +56,32 @@ xrsink19 sinksource vss vss rhigh w=4u l=8.6u
 xrsink20 sinksource vss vss rhigh w=4u l=8.6u
 
 * sink reference
-* The reference is cascoded from casgate at the folding device's density, so its drain sits at fd
-* and it sees the sink's own Vds. Without it the sink ran 4 to 11% under 21 times the reference over
-* corners, and the shunt, which carries the difference from the source, varied from 73 to 190 uA.
-xmrefsource refgate pgate vdd vdd sg13_lv_pmos w=40u l=1u ng=5    ; 5 units, 49 uA
-xmrefcas refgate casgate refdrain vss sg13_lv_nmos w=78u l=0.5u ng=13 ; 0.63 uA/um, the folding device's density
-xmref refdrain refgate refsource vss sg13_lv_nmos w=20u l=1u ng=5  ; 1:21 to the sink
-xrref refsource vss vss rhigh w=4u l=8.6u                          ; one of the sink's resistors
+* The reference is cascoded from casgate at the folding device's density, so it sees the sink's own Vds.
+* Without the cascode the sink ran 4 to 11% under its ratio over corners. At 1:21 the reference's own
+* mismatch moved the shunt by 30 uA over six samples at slow_hot_low_rc, so the branch runs at 1:7.
+* The cascode's drain sits on refhead, lifted above the reference's gate by xrshift. With its drain on
+* refgate it kept only the degeneration drop and was 42 to 60 mV under vdss at the hot corners.
+xmrefsource refhead pgate vdd vdd sg13_lv_pmos w=104u l=1u ng=13     ; 12 units for the reference and one for the bleed, xmctl adds three
+xmrefcas refhead casgate refdrain vss sg13_lv_nmos w=234u l=0.5u ng=39 ; 0.63 uA/um, the folding device's density
+xmref refdrain refgate refsource vss sg13_lv_nmos w=60u l=1u ng=15   ; 1:7 to the sink
+xrref0 refsource vss vss rhigh w=4u l=8.6u                           ; three of the sink's resistors
+xrref1 refsource vss vss rhigh w=4u l=8.6u
+xrref2 refsource vss vss rhigh w=4u l=8.6u
+xrshift refhead refgate vss rppd w=1u l=75u b=0                      ; 19 kOhm, 0.18 V at the bleed current
+xmbleed refgate caslevel vss vss sg13_lv_nmos w=1.2u l=2u ng=1       ; mirrors xmcaslevel, one unit current
+
+* The rppd and the reference's gate add a pole near the crossover of the reference's own loop, which
+* left it 31 deg at fast_hot. The capacitor bypasses the rppd above a few MHz.
+xcshift refhead refgate cap_cmim w=36u l=36u                         ; 1.9 pF
+
+* shunt sense loop
+* The shunt carries the source's current less the follower's, two currents near 1 mA, so a 0.5% mirror
+* error moved it by 5 uA and bsout's window by 15 mV. A seventh shunt finger copies the shunt current
+* into the reference, which closes a slow loop through the sink with a gain of 3 and its pole at the
+* sink gate filter. The shunt settles where the sense finger carries one unit.
+xmsense senseout shuntgate vss vss sg13_lv_nmos w=1.2u l=2u ng=1   ; one shunt finger
+xmsensep senseout senseout vdd vdd sg13_lv_pmos w=8u l=1u ng=1     ; one unit
+xmctl refhead senseout vdd vdd sg13_lv_pmos w=24u l=1u ng=3        ; three units, loop gain 3
 
 * sink gate filter
 * The sink gate leaks up to 3 nA at fast_hot. Through the 13 MOhm of triode PMOS used before, that
@@ -75,9 +94,16 @@ xcfilter3 sinkgate vss cap_cmim w=81.6u l=81.6u
 xcfilter4 sinkgate vss cap_cmim w=81.6u l=81.6u
 
 * folding gate
-xmcasfeed casraw pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=1        ; one unit
-xmcasbias casraw casraw casbottom vss sg13_lv_nmos w=6u l=0.5u ng=1 ; folding device density, puts fd one unit Vgs (0.35 V) above vss
-xmcasunit casbottom casbottom vss vss sg13_lv_nmos w=4u l=1u ng=1
+* fd sits one shunt Vgs less a fixed drop above vss, so the folding device's Vds, the shunt's Vgs less
+* fd, stays near that drop at every corner. With fd at one unit NMOS Vgs it was 17 mV under vdss at
+* slow_cold while the sink under fd had only 35 mV at the fast corners. The drop is taken below the
+* level diode, not below casraw, because the feed had no room above two stacked Vgs at 1.08 V and cold.
+xmcaslevelfeed caslevel pgate vdd vdd sg13_lv_pmos w=16u l=1u ng=2   ; two units, one for the diode and one for the drop
+xmcaslevel caslevel caslevel vss vss sg13_lv_nmos w=1.2u l=2u ng=1   ; one shunt finger at one unit, as the sense finger
+xrcasdrop caslevel casshift vss rppd w=1u l=46u b=1                   ; 24 kOhm, 0.24 V at one unit current
+xmcasdrop casshift caslevel vss vss sg13_lv_nmos w=2.4u l=2u ng=2    ; twice the diode, takes the drop and xmcasbias
+xmcasfeed casraw pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=1           ; one unit
+xmcasbias casraw casraw casshift vss sg13_lv_nmos w=6u l=0.5u ng=1   ; folding device's L, sets casgate one Vgs above fd
 
 * folding gate filter
 * fd follows casgate and reaches fg through Cgd, so casgate is filtered like the sink gate.

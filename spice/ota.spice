@@ -4,18 +4,18 @@
 * tail bias
 * unit NMOS, 12 uA at 0.81 V of Vds (tt op)
 xbias_n pgate vbn vss vss sg13_lv_nmos w=4u l=1u ng=1
-* 8 fingers at 1.5 uA keep the tail near weak inversion, gm/ID 20, Vdsat 0.12 V (sizing table pmos_L1)
-xbias_p pgate pgate vdd vdd sg13_lv_pmos w=64u l=1u ng=8
-* 23 uA (tt); still saturated with 0.11 V of Vds at slow_cold
-xtail tail pgate vdd vdd sg13_lv_pmos w=128u l=1u ng=16
+* 16 fingers at 0.75 uA keep the tail in weak inversion, vdss 0.10 to 0.13 V over corners
+xbias_p pgate pgate vdd vdd sg13_lv_pmos w=128u l=1u ng=16
+* 23 uA (tt), twice the diode
+xtail tail pgate vdd vdd sg13_lv_pmos w=256u l=1u ng=32
 
 * input pair, own n-well
-* Each side runs 80 fingers at 0.14 uA: gm/ID 29, gm 0.34 mS, Cgg 0.35 pF, white 7.8 nV/rtHz
-* (sizing table pmos_L0.25 at 0.014 uA/um, and tt op).
-* |Vgs| is 0.27 V at tt, 0.15 V at fast_hot and 0.36 V at slow_cold, at least 110 mV under the CSA input
-* device, so the tail keeps its Vds with the inputs at the CSA level.
-xin_p left inp tail tail sg13_lv_pmos w=800u l=0.25u ng=80
-xin_n right inn tail tail sg13_lv_pmos w=800u l=0.25u ng=80
+* Each side runs 120 fingers at 0.1 uA, in weak inversion (sizing table pmos_L0.25).
+* The pair sits on rep, so the tail's Vds is the CSA input device's Vsg less the pair's. At 80 fingers
+* and the old tail it kept -4.6 mV at three sigma at slow_cold. Twice as wide, the pair left the settled
+* operating point at ff, 1.32 V, 85 C with high passives without convergence.
+xin_p left inp tail tail sg13_lv_pmos w=1200u l=0.25u ng=120
+xin_n right inn tail tail sg13_lv_pmos w=1200u l=0.25u ng=120
 
 * NMOS mirrors
 * Long devices at gm/ID 7.5 (gm 85 uS, a quarter of the pair's) with 64 um2 of gate each, for low 1/f
