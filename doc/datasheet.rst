@@ -22,8 +22,10 @@ after about 1 us. The figure that matters most is the charge gain kept at 270 pF
 
 Positive charge enters ``in``. The CSA output steps down, and the inverting shaper gives a positive pulse at
 ``out``. The follower sits in its own n-well tied to its source (``bsout``), and a drain-current loop with an NMOS
-shunt holds its current, so its gain from ``fg`` to ``bsout`` is 0.987 to 0.990 over corners. A diode from
-``vbg`` biases ``fg``. Its drop tracks a replica in the bias block, which places ``bsout`` inside its window.
+shunt holds its current, so its gain from ``fg`` to ``bsout`` is 0.987 to 0.990 over corners. A slow loop senses
+the shunt with a seventh finger and trims the drain sink's reference, so the shunt carries 57 to 61 uA at every
+corner and not the difference of two 1 mA mirrors. A diode from ``vbg`` biases ``fg``. Its drop tracks a replica
+in the bias block, which places ``bsout`` inside its window.
 
 Ports
 -----
@@ -165,9 +167,9 @@ The follower's body effect
    on the signal, and at 1.2 V the follower's Vsg also eats into the ``bsout`` window. The follower sits in its
    own n-well tied to ``bsout``, so its gain from ``fg`` to ``bsout`` is 0.987 to 0.990 over corners (model
    parameters). Ab at 270 pF and 160 kHz is 0.964 to 0.968 (``model_blocks`` in the clean-clone CI run of the
-   channel), set mostly by the Cc divider. ``bsout`` keeps about 15 mV over its lower limit at ``slow_hot_low_rc``
-   nominally, and under mismatch three sigma falls to -45.1 mV there (the ``bsout_window_low`` row of the clean-clone CI run,
-open).
+   channel), set mostly by the Cc divider. ``bsout`` keeps 39 mV over its lower limit at ``slow_hot_low_rc``
+   nominally and 14 mV at three sigma of 30 mismatch samples, and 54 and 11 mV under its upper limit at slow_cold
+   (the ``bsout_window_low`` and ``bsout_window_high`` rows of the clean-clone CI run, and the ``supply`` bench).
 
 The bootstrap buffer's noise
    The follower's noise is the known weakness of the circuit, and at 1.2 V there is no room to degenerate it. Its

@@ -221,13 +221,16 @@ Two substrate rings
 Crossings and mismatch
 ----------------------
 
-``make crossings`` ran every bench of the channel once, outside CI, at the crossings of the supply, temperature and
-passive ranges that the five locked corners do not hold, with the core extracted from its layout. The table gives
-the main figures (``signoff sim benches/crossings.toml``, run folder ``build/crossings``). It was run on the channel
-with Cc at 45 pF and the shaper in rhigh, and has not been run again since Cc went to 75 pF and the shaper to rppd.
-The power-up of ss, 1.08 V, 85 C with high passives from 0 V, with no operating point at full supply, gave a peak
-20 ms after the ramp 1.0001 (10 us ramp) and 1.0003 (1 ms ramp) times the peak 20 ms later, on that same channel
-(a scratch copy of the ``powerup`` bench).
+``make crossings`` runs every bench of the channel once, outside CI, at the crossings of the supply, temperature and
+passive ranges that the five locked corners do not hold, with the core extracted from its layout and merged
+(``signoff sim benches/crossings.toml``, run folder ``build/crossings``). A second run repeats the start-up with a
+1 ms supply ramp, and a third powers up ss, 1.08 V, 85 C with high passives from 0 V with both ramps. The table is
+from ``make crossings JOBS=4`` on the channel with the shunt's sense loop (5.7 minutes on four cores). Every row
+is met at every crossing, and the operating point converges at each of them. The booster loop keeps at least
+69.8 degrees, the shaper loop 81.2, the supply current is at most 2.61 mA, and the power-up ratio of the third
+run is 0.99996 and 0.99997. The reference loop peaks by at most 0.08 dB, and the sense loop keeps -11.9 to
+-12.5 dB at 10 Hz without peaking (``refloop`` and ``senseloop``, run on their own with the same command before
+they joined the make target).
 
 .. list-table::
    :header-rows: 1
@@ -240,84 +243,93 @@ The power-up of ss, 1.08 V, 85 C with high passives from 0 V, with no operating 
      - Loop gain 270 pF, 200 kHz (dB)
      - Follower PM 330 pF (deg)
      - INL (%)
-     - Start-up
+     - Start-up 10 us / 1 ms ramp
+     - Supply (mA)
    * - ss, 1.08 V, 85 C, high passives
-     - no operating point
-     -
-     -
-     -
-     -
-     -
-     -
-     -
+     - 0.9727
+     - 3744
+     - 18.2
+     - 63.3 / 76.6
+     - 43.7
+     - 76.9
+     - 0.33
+     - 1.0000 / 1.0000
+     - 2.53
    * - ss, 1.32 V, -20 C
-     - 0.9726
-     - 3194
-     - 14.1
-     - 60.6 / 74.8
-     - 44.1
-     - 75.0
-     - 0.48
-     - 0.9998
-   * - ff, 1.08 V, -20 C
      - 0.9727
-     - 3489
-     - 15.3
-     - 61.4 / 75.5
-     - 43.8
-     - 74.7
-     - 0.51
-     - 0.9997
-   * - ff, 1.32 V, 85 C, high passives
-     - 0.9727
-     - 4328
-     - 19.0
-     - 63.2 / 75.8
-     - 42.8
-     - 76.1
-     - 0.20
-     - 0.9995
-   * - tt, 1.08 V, -20 C
-     - 0.9722
-     - 3244
-     - 15.8
-     - 61.5 / 75.9
-     - 43.6
-     - 76.0
-     - 0.60
-     - 0.9999
-   * - tt, 1.32 V, -20 C
-     - 0.9726
-     - 3272
-     - 14.0
-     - 60.7 / 74.8
-     - 44.1
-     - 74.7
+     - 3046
+     - 12.5
+     - 60.2 / 72.6
+     - 45.0
+     - 77.3
      - 0.42
-     - 0.9996
+     - 1.0002 / 1.0002
+     - 2.48
+   * - ff, 1.08 V, -20 C
+     - 0.9728
+     - 3154
+     - 13.2
+     - 61.2 / 73.4
+     - 44.8
+     - 76.4
+     - 0.45
+     - 0.9998 / 1.0000
+     - 2.41
+   * - ff, 1.32 V, 85 C, high passives
+     - 0.9729
+     - 3969
+     - 18.4
+     - 63.0 / 73.8
+     - 44.0
+     - 81.0
+     - 0.20
+     - 1.0000 / 1.0000
+     - 2.54
+   * - tt, 1.08 V, -20 C
+     - 0.9726
+     - 3036
+     - 13.0
+     - 61.2 / 73.9
+     - 44.6
+     - 76.4
+     - 0.53
+     - 1.0000 / 1.0000
+     - 2.43
+   * - tt, 1.32 V, -20 C
+     - 0.9728
+     - 3073
+     - 12.6
+     - 60.4 / 72.6
+     - 45.1
+     - 77.2
+     - 0.37
+     - 1.0000 / 1.0000
+     - 2.49
    * - tt, 1.08 V, 85 C
-     - 0.9723
-     - 4147
-     - 20.0
-     - 63.6 / 77.6
-     - 41.0
-     - 69.5
-     - 0.25
-     - 0.9996
+     - 0.9724
+     - 3917
+     - 18.6
+     - 63.1 / 75.7
+     - 42.7
+     - 71.9
+     - 0.29
+     - 1.0000 / 1.0000
+     - 2.56
    * - tt, 1.32 V, 85 C
-     - 0.9720
-     - 4166
-     - 18.7
-     - 62.6 / 76.1
-     - 41.4
-     - 68.6
-     - 0.15
-     - 0.9996
+     - 0.9726
+     - 3938
+     - 17.9
+     - 62.2 / 74.0
+     - 43.2
+     - 72.3
+     - 0.19
+     - 1.0000 / 1.0000
+     - 2.61
 
-Every row is met at the seven crossings that ran. The booster loop keeps at least 70.4 degrees, the shaper loop
-79.0, the supply current is at most 2.48 mA, and ``bsout`` stays at least 88 mV above its lower limit.
+The stretch row of ENC is met at every crossing (at most 3969 e- at ff, 1.32 V, 85 C with high passives). The
+follower's sink is out of saturation at ff, 1.32 V, 85 C with high passives (see The sink at the fast crossings).
 
-No operating point at ss, 1.08 V, 85 C with high passives (open)
+No operating point at ss, 1.08 V, 85 C with high passives (closed by the merged netlist)
    With the extracted core, ngspice's operating point fails at this crossing in every bench (gmin and source
    stepping both fail). With the schematic core the same crossing converges at sane levels (``in`` 0.671 V,
    ``fold`` 0.245 V, ``bsout`` 0.794 V, the sink 65 mV and the load 20 mV over their saturation voltages) and the
@@ -445,7 +457,7 @@ Follower reference cascode and OTA tail under their saturation voltage
    and at 2.5 mV/uA the sample at 95.6 uA loses 57 mV. The replica's margin current, itself the difference of two
    PMOS units and one NMOS unit, runs 8.37 to 9.13 uA and moves ``bgtop`` by about 8 mV rms.
 
-Scratch changes for the window and the two margins (not in the product)
+Scratch changes for the window and the two margins (built later with the sense loop)
    Three changes were tried together in a scratch copy. The reference's gate is taken through a 55 um rppd
    below the cascode's drain, with one NMOS unit mirrored from ``xmcasunit`` as the bleed. The sink's reference
    runs at 1:7 instead of 1:21 (three times the reference branch), and the source has 106 units instead of 109,
@@ -456,7 +468,7 @@ Scratch changes for the window and the two margins (not in the product)
    by at most 2.1 degrees (follower 122.1 and 72.7, shaper 84.3, CSA 62.0 and 75.6, booster 72.8 and 72.0).
    ENC, INL and the other corners' samples were not run.
 
-Follower folding device out of saturation at slow_cold (open)
+Follower folding device out of saturation at slow_cold (closed by the sense loop)
    ``xmfold`` has -26.6 mV at slow_cold in the landed channel and -17.4 mV with the scratch changes above. Its
    Vds is the shunt's Vgs less ``fd``, so lowering the shunt current for the window takes room from it. A lower
    ``fd`` at the cold corner is the likely lever, since the follower sink keeps 105 mV there but only 35 mV at
@@ -500,7 +512,7 @@ The folding device's Vds now comes from a shunt replica less an rppd drop
    had 105 mV there). With 1 x 44 um the folding device kept 6.0 at slow_hot_low_rc and 9.0 at
    fast_hot_low_vdd and the sink 67.5 and 68.8 at the two fast corners, so 1 x 46 um lies between. 
 
-Window and margins under mismatch with the changes built (open)
+Window and margins under mismatch with the changes built (closed by the sense loop)
    Six samples of ``supply`` with the core extracted
    (``signoff sim signoff/channel.toml supply --corner slow_hot_low_rc --samples 6``) give these bounds, mean
    less three sigma, in mV: ``bsout_low_mv`` -2.1 (sigma 25), ``margin_refcas_mv`` -12.4 (sigma 15.6),
@@ -513,7 +525,7 @@ Window and margins under mismatch with the changes built (open)
    whole spread of the shunt's Vgs, so a three-sigma row on it needs about 45 mV of nominal margin at every
    corner, against 60 to 70 mV that the fast corners leave for it and the sink together.
 
-OTA resize and follower change kept out (open)
+OTA resize and follower change kept out (closed on the merged netlist)
    With the follower change and the wider OTA pair together, ``shaper_loop`` (core extracted) did not converge to
    an operating point at tt and fast_hot (``signoff sim signoff/channel.toml shaper_loop --corner tt``), while it
    gave 81.6 to 93.2 deg at the other three corners. Each change alone converges there: the OTA resize gave 84.5
@@ -529,6 +541,148 @@ OTA resize and follower change kept out (open)
    ``model_blocks`` at ``fast_hot_low_vdd`` 0.9655). So neither change is in the product. The follower keeps its
    1:21 reference, and the reference cascode, the folding device, the OTA tail and the ``bsout`` window stay as
    the table above gives them, each held open by its row of our own.
+
+Shunt current held by a sense loop
+   The follower and OTA changes above were landed again on the merged netlist, and three attempts followed,
+   each judged by the rows at three sigma of six samples (``signoff sim signoff/channel.toml supply --corner
+   tt,slow_cold,fast_hot,slow_hot_low_rc,fast_hot_low_vdd --samples 6`` on scratch copies, core extracted and
+   merged, other blocks on the schematic). Figures in mV, each at its row's corner.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Circuit
+        - ``bsout`` low
+        - ``bsout`` high
+        - Reference cascode
+        - OTA tail
+        - Folding device
+      * - Product before (6a89b23)
+        - -45.1
+        - +20.0
+        - -69.5
+        - -4.6
+        - -99.0
+      * - 1: shifted reference head, 1:7 reference, folding gate from a shunt replica, OTA pair and tail twice
+          as wide
+        - -25.7
+        - -9.2
+        - -7.9
+        - +21.5
+        - -43.3
+      * - 2a: 1 and the shunt as seven 1.2 um fingers, the width of its replicas
+        - -32.9
+        - -9.3
+        - -7.9
+        - +21.5
+        - -33.4
+      * - 2b: 1 and the shunt as twenty 1.2 um fingers, replicas at its density
+        - +7.9
+        - +66.3
+        - +142.7
+        - +21.5
+        - +32.2
+      * - 3: 1 and the sense loop
+        - +2.9
+        - +18.9
+        - +2.4
+        - +23.0
+        - +10.7
+      * - Built: 3, a 0.18 V reference shift, a five-unit ``bgtop`` feed, OTA pair 1.5 and tail 2 times as
+          wide
+        - +19.8
+        - +17.5
+        - +40.4
+        - +15.2
+        - +11.4
+      * - Built, 30 samples
+        - +14.3
+        - +11.0
+        - +41.4
+        - +13.8
+        - +5.9
+
+   Attempt 1 left the shunt at 50.7 to 67.0 uA over the six samples at ``slow_hot_low_rc``. The source's
+   ratio to the reference feed spread by 0.4% and the sink's ratio to its reference by 0.25%, each a few uA
+   of a 1 mA difference, and the unit current itself moved by about 5% between samples. The window's low side
+   then carried two spreads of about equal size, the shunt's Vgs (sigma 19 mV) and ``bgtop`` (sigma 18 mV).
+   In attempt 2a the replicas and the shunt had the same finger width, which removed only 14 mV of the 46 mV
+   by which the shunt's Vgs sat under its replica at slow_cold. The shunt's current, which spread from 45 uA
+   (slow_cold) to 72 uA (fast_hot), was the real cause. Attempt 2b lowered the shunt's Vgs and its sensitivity,
+   and met the five rows, but the folding device and the sink are stacked under the shunt's Vgs, and the sink
+   went 14 to 87 mV into triode at every corner. It was not kept.
+
+   Attempt 3 stops taking the shunt current as a difference. A seventh shunt finger (``xmsense``) carries a
+   sixth of the shunt current into a one-unit PMOS diode, and three units copy it into the reference, whose
+   fixed feed falls from 16 to 13 units. The loop runs through the sink (1:7) and back through the follower's
+   fast loop, with a DC gain of 3 and its pole at the sink gate filter. The shunt then settles where the sense
+   finger carries one unit, 57 to 61 uA at the five corners, and its sigma over six samples falls from 6 to
+   8 uA to 1.7 to 1.9 uA. What is left of the window's spread is ``bgtop``.
+
+   Three smaller changes were then built on attempt 3. The reference shift (``xrshift``) went from 55 to 75 um,
+   which raised the reference cascode from +2.4 to +40.4 mV and left the reference feed at least 28 mV over
+   its saturation voltage at slow_cold. ``bgtop``'s margin current is the feed less the replica's sink, and
+   with a two-unit feed it spread by 6% between samples, so the feed is five units, the margin branch carries
+   four, and its rppd and level diode are scaled to match (the high side's sigma 13 mV instead of 15 at slow_cold).
+   A plain 3% longer margin rppd on the old feed had moved the low side by only 0.7 mV. The OTA change is in
+   a paragraph below. Six samples are too few to pin sigma down. With 30 samples the sense-loop prototype's
+   low side fell from +2.9 to -11.4 mV, and the row values move by up to 13 mV when a netlist change reorders
+   the draws, so the six window and margin rows take 30 samples. On the built circuit they give, in mV,
+   ``bsout`` low 14.3, high 11.0, reference cascode 41.4, OTA tail 13.8, folding device 5.9 and follower sink
+   14.8 (``signoff sim signoff/channel.toml supply --corner tt,slow_cold,fast_hot,slow_hot_low_rc,fast_hot_low_vdd
+   --samples 30``). The folding device at the fast corners is the thinnest.
+
+The sink at the fast crossings
+   fd now follows the shunt's Vgs less a fixed drop, which moved about 40 mV of Vds from the sink to the folding
+   device at ff, 1.08 V, -20 C. There the sink keeps 17.0 mV nominally and -9.4 mV at three sigma of 30 samples,
+   and at ff, 1.32 V, 85 C with high passives it sits at -21.2 mV nominally (-16 mV before the change), with
+   the folding device at 70.5 and 45.1 mV (``signoff sim benches/crossings.toml supply --corner
+   fast_cold_low_vdd,fast_hot_high_rc --samples 30``). No row misses at either crossing. Two attempts in
+   scratch copies were not built:
+
+   - A degeneration drop of 0.1 V instead of 0.15 V (rhigh 4/5.7 um) gave the sink 68 and 32 mV at the two
+     crossings, but ENC at fast_hot rose to 4323 e-, and two of 150 mismatch samples of ``supply`` found no
+     operating point.
+   - The degeneration in rppd (4/46 um, 0.15 V), whose 10% spread and +170 ppm/K replace rhigh's 25% and
+     -2300 ppm/K, gave the sink 34.7 and 11.1 mV at ff, 1.08 V, -20 C and lowered ENC to 4203 e- at fast_hot,
+     but left the sink 8.7 mV at three sigma at fast_hot, -23.1 mV at the hot crossing, and one of 30 samples at
+     slow_cold without an operating point (sample 16: dynamic gmin, true gmin and source stepping failed).
+
+   The crossing is in ``signoff/pending``.
+
+The follower's loop with the sense loop nested in it
+   ``follower_loop`` breaks the fast loop at ``fd``, but the sense loop closes inside the follower block on the
+   same side of that break, so it takes over the shunt current below a few kHz. The measured return ratio at
+   tt with 330 pF starts at -10.5 dB, crosses 1 upward near 3.5 kHz with +69 deg, peaks at 27 dB near
+   180 kHz and crosses down near 6.5 MHz with 77 deg. The loop-gain script used to stop on a gain under 1 at
+   its lowest frequency. It now judges every unity crossing by how far its phase, taken from the phase at the
+   lowest frequency, stays from 180 deg, and reports the smallest margin (66.5 to 110 deg over the locked
+   corners). ``tests/test_loopgain.py`` holds nested loops with the worse crossing at either end and a
+   crossing past -180 deg, which must give a negative margin.
+
+   The sense loop itself is held by ``senseloop``, which pushes an AC current into ``senseout`` and reads
+   1/(1 + T) there. It gives -11.5 to -12.5 dB at 10 Hz (a loop gain of 3) and no peaking at any corner. In a
+   scratch copy with 20 nF on ``refgate``, a second pole near 12 kHz, it peaked by 2.6 dB, so the 1 dB row
+   would catch a loop left with too little margin, and the -6 dB row catches the loop left open. The planted
+   fault ``sense_mirror_on_bias.patch`` wires the control mirror to ``pgate`` and reads 0 dB.
+
+The sense loop costs 1 to 2% of ENC
+   Below the sense loop's crossover the shunt current is held, so the source's noise there, with the noise of
+   ``pgate`` and of the bias reference behind it, flows into the follower instead of the shunt. ENC rose from
+   4219 to 4253 e- at fast_hot and from 4026 to 4097 e- at ``slow_hot_low_rc`` (``signoff run
+   signoff/channel.toml``). The per-device totals of ``noise`` show the rise in ``xrpgate``, ``xmsource``,
+   ``xmpref``, ``xmpfeed`` and ``xmnref``. In a scratch copy, 40 pF more on the sink gate gave 4147 and
+   3986 e-, because it also filters the 3 MOhm resistor's noise. It was not built, because the channel already
+   holds 171,000 um2 of MIM against the 174,800 um2 that the kit's rule MIM.gR recommends for a whole chip.
+
+The OTA pair twice as wide failed an operating point with the sense loop
+   With the follower change and the OTA pair and tail twice as wide, ``make crossings`` ran every bench at
+   every crossing but the settled operating point of ``startup`` at ff, 1.32 V, 85 C with high passives, where
+   dynamic gmin, true gmin and source stepping all failed. Each change alone converges there. With the tail
+   alone twice as wide the tail kept 4.3 mV at three sigma at slow_cold, with the tail four times as wide
+   8.0 mV, and with the tail twice and the pair 1.5 times as wide 15.2 mV, which converges and was built. The
+   solver's margin here is not understood. The same crossing run with the built circuit is in the crossings
+   table.
 
 Model
 -----

@@ -5,7 +5,8 @@ The plan was reviewed before any circuit existed, and a second set of cases was 
 plan alone. The first complete channel then gave a third set, and the bias and booster change a fourth, each
 reviewed before it was built. The signed-off channel gave a fifth set (X1 to X9), and the change of the
 follower's reference that answers two of them a sixth (Y1 to Y3), reviewed before it was built. The range work
-gave a seventh (Z1 to Z6). Each finding below is a concrete failing case, and the last column names the test or
+gave a seventh (Z1 to Z6), and the shunt's sense loop that answers Z3 an eighth (S1 onwards), reviewed before it
+was built. Each finding below is a concrete failing case, and the last column names the test or
 run that covers it. In the first two tables the figures come from ``signoff run signoff/channel.toml`` on the
 first complete channel (schematic, four corners). In the last two they come from ``signoff sim`` of every bench of
 ``signoff/channel.toml`` at the five corners, with the core extracted from its layout and the other blocks on the
@@ -362,21 +363,23 @@ scratch copy on the schematic.
        slow_cold, against 75.1 deg without the rppd.
      - serious
      - A 1.9 pF cap_cmim across the rppd (``xcshift``). With the core extracted the loop kept 71.4 to 79.9 deg at
-       the five corners (scratch copy with the probe). The change is not in the product (X3, X4).
-     - a peaking bench and row built with the change (6.05 dB at fast_hot without the capacitor, 0 dB with it),
-       out with it
+       the five corners (scratch copy with the probe). Built with the sense loop (S1 to S7), with the rppd at
+       75 um.
+     - ``reference_loop_peaking`` (``refloop``, 6.05 dB at fast_hot without the capacitor, at most 0.11 dB with
+       it)
    * - Y2
      - The follower's folding device sat 17 to 27 mV under its saturation voltage at slow_cold, and a uniform
        shift of ``fd`` cannot help because the sink has only 35 mV at both fast corners.
      - serious
      - ``casgate`` from a diode at the shunt's L and density less 0.24 V across an rppd gave the folding device
        14.4 to 42.2 mV and the sink 39 to 142 mV nominally, and -36.7 mV at three sigma at ``slow_hot_low_rc``.
-       Not in the product with the rest of the change. Open.
+       Built with the sense loop, which holds the shunt current, so the folding device keeps 5.9 mV at three sigma
+       of 30 samples at ``fast_hot_low_vdd``.
      - ``margin_fold_mv`` and ``margin_fsink_mv`` in every channel bench; ``folding_device_margin`` row
    * - Y3
      - Comments beside the changed devices gave the old units and ratios.
      - minor
-     - Rewritten with the change, which is not in the product.
+     - Rewritten with the change, which is now built.
      - none
 
 Findings on the range work
@@ -416,11 +419,14 @@ with the core as signoff extracts it and as one instance per device.
      - The ``bsout`` window and the folding device miss three sigma, and crossings thin the reference cascode
        and OTA tail further. The shunt carries the difference of two currents near 1 mA.
      - serious
-     - Open. On the merged netlist the rows give -45.1 mV (``bsout_window_low``), -99.0 mV (folding device),
-       -69.5 mV (reference cascode) and -4.6 mV (OTA tail) at three sigma. The follower and OTA changes are to
-       be landed on this netlist and judged by these rows.
-     - ``bsout_window_low``, ``folding_device_margin``, ``reference_cascode_margin``, ``ota_tail_margin``
-       (pending)
+     - A seventh shunt finger senses the shunt current and trims the sink's reference, so the shunt holds 57 to
+       61 uA at every corner (sigma 1.7 to 1.9 uA instead of 6 to 8). Built with the shifted reference head, the
+       folding gate from a shunt replica, a five-unit ``bgtop`` feed and a wider OTA pair and tail. Three
+       attempts before it are recorded in the design notes (Shunt current held by a sense loop). The rows give
+       +14.3 mV (``bsout`` low), +11.0 mV (high), +41.4 mV (reference cascode), +13.8 mV (OTA tail), +5.9 mV
+       (folding device) and +14.8 mV (follower sink) at three sigma of 30 samples.
+     - ``bsout_window_low``, ``bsout_window_high``, ``folding_device_margin``, ``reference_cascode_margin``,
+       ``ota_tail_margin``, ``follower_sink_margin``; ``sense_loop_gain`` and ``sense_loop_peaking``
    * - Z4
      - CI took 32.6 to 35.2 minutes, and a failed run 57.
      - minor
@@ -442,3 +448,79 @@ with the core as signoff extracts it and as one instance per device.
      - ``make datasheet`` writes the README's table of results from the runs it names, with each row's worst
        corner, verdict and run.
      - ``tests/test_tables.py``; README
+
+Findings on the shunt's sense loop
+----------------------------------
+
+The sense loop for Z3 was worked through before it was built, with ``signoff sim`` runs of scratch copies of the
+channel (merged extracted core), including copies with the loop opened, with a series break at the control
+mirror's gate, and with the mismatch of one group of devices switched off. The figures in the failing cases are
+from that prototype. It had the OTA pair twice as wide and the old ``bgtop`` feed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - ``follower_phase_margin`` could no longer be measured. The sense loop takes the shunt current over below
+       a few kHz, so the return ratio at ``fd`` is 0.297 at 1 Hz at tt, and the loop-gain script stopped on a
+       gain under 1 at its lowest frequency. The loop itself crosses upward at 2.1 to 6.3 kHz with 109 to
+       110 deg and downward with 67.0 to 121.6 deg.
+     - serious
+     - ``measure/loopgain.py`` judges every unity crossing and reports the smallest margin, with tests of nested
+       loops, the worse crossing at either end, and a crossing past -180 deg.
+     - ``tests/test_loopgain.py``; ``follower_phase_margin`` (66.5 deg at worst)
+   * - S2
+     - ``bsout_window_low`` was met on six samples only. With 30 samples at ``slow_hot_low_rc`` sigma was
+       13.5 mV instead of 7.9 and three sigma -11.4 mV, with ``bsout_window_high`` at 5.3 mV and the reference
+       cascode at 3.3 mV. With the bias block's mismatch off sigma fell to 5.4 mV.
+     - serious
+     - ``bgtop``'s margin branch carries four units from a five-unit feed, so its current is no longer the
+       difference of two single units, and the margin is centred between the two corners. The reference shift
+       went to 0.18 V. The six window and margin rows take 30 samples. With 30 samples they give 14.3, 11.0,
+       41.4, 13.8, 5.9 and 14.8 mV. The unit references behind ``vbp`` and ``vbn`` are the next lever.
+     - the six rows with 30 samples
+   * - S3
+     - The scratch clone's ``supply`` deck included a diagnostic file outside the clone, which stops the whole
+       configuration in a clean clone.
+     - serious
+     - The product's ``supply`` deck never had that include. Diagnostics stay in scratch copies.
+     - clean-clone CI run (README)
+   * - S4
+     - ENC rises by 20 to 63 e- (4219 to 4265 at fast_hot, 4027 to 4090 at ``slow_hot_low_rc``). Below the sense
+       loop's crossing the low-frequency noise of ``pgate`` and the source reaches ``bsout``. With the loop open
+       the prototype gave 4202 and 4015 e-.
+     - minor
+     - Not fixed. 40 pF more on the sink gate gave 4147 e- at fast_hot but would take the channel's MIM over the
+       kit's recommended total for a chip, and a triode-PMOS filter at the control gate moved the crossing only
+       to 0.4 to 3.8 kHz. The enc row keeps its margin, and the stretch row's pending reason has the new figures.
+     - ``enc`` and ``enc_stretch``; ``signoff/pending``
+   * - S5
+     - At the fast crossings the sink and its reference leave saturation. At ff, 1.08 V, -20 C the sink keeps
+       16 mV nominal and -10 mV at three sigma of 30 samples (56 and +38 mV before). At ff, 1.32 V, 85 C with
+       high passives the sink sits at -22 mV nominal (-16 mV before). ``xmcasdrop`` sits 10 to 13 mV under its
+       saturation voltage at fast_hot and ``fast_hot_low_vdd``. No row fails there.
+     - minor
+     - Open. On the built circuit the sink keeps 17.0 and -9.4 mV at the cold crossing and -21.2 mV nominal at
+       the hot one. A 0.1 V degeneration drop raised ENC to 4323 e- at fast_hot, and rppd degeneration left one
+       of 30 samples at slow_cold without an operating point (design notes, The sink at the fast crossings).
+     - ``signoff/pending`` (``fast-crossing-sink``)
+   * - S6
+     - The sense loop had no stability bench or row. Broken at the control mirror's gate in a scratch copy it
+       keeps 107.4 to 109.7 deg and at least 58 dB of gain margin at the locked corners.
+     - minor
+     - The product has no series break point in that loop, so ``senseloop`` pushes a current into ``senseout``
+       and reads 1/(1 + T): the DC value shows the loop gain and its peaking the phase margin. A second pole near
+       12 kHz gave 2.6 dB of peaking in a scratch copy, and the open loop 0 dB at DC.
+     - ``sense_loop_peaking`` (at most 1 dB), ``sense_loop_gain`` (at most -6 dB), fault
+       ``sense_mirror_on_bias.patch``
+   * - S7
+     - ``refloop`` printed its peak frequency as none at five of eight corners.
+     - minor
+     - The frequency measure is dropped. No row used it.
+     - ``reference_loop_peaking``

@@ -67,7 +67,7 @@ description.
 | `spice/core.spice` | CSA input PMOS and its 1:27 replica, follower PMOS in its own n-well, Cc (75 pF cap_cmim), dummies. Drawn by `layout/core.py` |
 | `spice/csa.spice` | folding sink, gain-boosted NMOS cascode, PMOS cascode and load with their replica, Cf, the PMOS feedback resistor Rf and its gate replica |
 | `spice/booster.spice` | the NMOS cascode's gain booster: PMOS input pair, NMOS folded cascode, PMOS mirror |
-| `spice/follower.spice` | current source, folded drain-current loop with its NMOS shunt, drain sink, the `fg` bias path |
+| `spice/follower.spice` | current source, folded drain-current loop with its NMOS shunt, the shunt's sense loop, drain sink, the `fg` bias path |
 | `spice/bias.spice` | unit gates `vbn`, `vbp`, cascode gates from self-cascode replicas, `vbg` from a follower replica |
 | `spice/ota.spice` | single-stage current-mirror OTA with a PMOS input pair in its own n-well |
 | `spice/shaper.spice` | C1 with the pole-zero element, R1, R2 and C2, the baseline shift and the output capacitor |
