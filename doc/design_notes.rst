@@ -1141,8 +1141,13 @@ junction area and perimeter is averaged per node, so a finger drawn with drain a
 area to the device's source. Every capacitor and cap_cmim plate is kept as Magic wrote it. This is the
 parallel-device reduction that extraction flows make before simulation (Magic's ``ext2spice merge`` is one). The
 680 fingers of the input device, the follower, the replica and their dummies become five instances, and the
-sparse solver no longer fills in among them (Solver, above). ``signoff/core.toml`` keeps signoff's own netlist,
-so every CI run still simulates the unmerged extraction once, in the core's retention row.
+sparse solver no longer fills in among them (Solver, above). ``signoff/core.toml`` first kept signoff's own
+netlist, so that every CI run simulated the unmerged extraction once, in the core's retention row. With the
+shunt's sense loop in the follower, that row's ``function`` run at ``fast_hot_low_vdd`` filled in again: its
+first transient took 8 minutes where the other corners took about one (clean-clone CI run of eb9733c). So
+``core.toml`` names the merged netlist too, and gives 0.97185 to 0.97276 in 34 s on three cores, the same as the
+channel's retention row. DRC and LVS still run on the layout, and signoff holds the merged netlist to the
+schematic and to Magic's capacitance.
 
 One mismatch draw now serves a whole device where each finger took its own. The kit's MOS subcircuit scales its
 mismatch with 1/sqrt(m w l), so the draw has the whole device's sigma, and the six samples of a row are another

@@ -5,7 +5,7 @@ The plan was reviewed before any circuit existed, and a second set of cases was 
 plan alone. The first complete channel then gave a third set, and the bias and booster change a fourth, each
 reviewed before it was built. The signed-off channel gave a fifth set (X1 to X9), and the change of the
 follower's reference that answers two of them a sixth (Y1 to Y3), reviewed before it was built. The range work
-gave a seventh (Z1 to Z6), and the shunt's sense loop that answers Z3 an eighth (S1 onwards), reviewed before it
+gave a seventh (Z1 to Z6), and the shunt's sense loop that answers Z3 an eighth (S1 to S8), reviewed before it
 was built. Each finding below is a concrete failing case, and the last column names the test or
 run that covers it. In the first two tables the figures come from ``signoff run signoff/channel.toml`` on the
 first complete channel (schematic, four corners). In the last two they come from ``signoff sim`` of every bench of
@@ -455,7 +455,8 @@ Findings on the shunt's sense loop
 The sense loop for Z3 was worked through before it was built, with ``signoff sim`` runs of scratch copies of the
 channel (merged extracted core), including copies with the loop opened, with a series break at the control
 mirror's gate, and with the mismatch of one group of devices switched off. The figures in the failing cases are
-from that prototype. It had the OTA pair twice as wide and the old ``bgtop`` feed.
+from that prototype. It had the OTA pair twice as wide and the old ``bgtop`` feed. S8 came later, from the first
+clean-clone CI run of the built change.
 
 .. list-table::
    :header-rows: 1
@@ -524,3 +525,11 @@ from that prototype. It had the OTA pair twice as wide and the old ``bgtop`` fee
      - minor
      - The frequency measure is dropped. No row used it.
      - ``reference_loop_peaking``
+   * - S8
+     - Found in the first clean-clone CI run with the change (eb9733c): the core's retention row, still on
+       signoff's unmerged netlist, filled in at ``fast_hot_low_vdd``, and one ``function`` run took over
+       16 minutes where the other corners took about one.
+     - serious
+     - ``core.toml`` names the merged netlist too. Its retention is the channel's (0.97185 to 0.97276), and DRC,
+       LVS and the layout fault still run on the layout.
+     - ``signoff run signoff/core.toml`` (34 s on three cores); CI time (README)

@@ -114,9 +114,9 @@ def test_command_prints_gain_in_band(tmp_path, capsys):
     assert float(out.split("csa_200khz_db = ")[1].split()[0]) == pytest.approx(31.5, abs=0.2)
 
 
-def nested(t0, zeros, poles):
-    """T = t0 * prod(1 + s/z) / prod(1 + s/p), frequencies in Hz: under 1 at DC when a slower loop takes over."""
-    s = 2j * math.pi * FREQUENCY
+def rational(frequency, t0, zeros, poles):
+    """t0 * prod(1 + s/z) / prod(1 + s/p) on a frequency grid, zeros and poles in Hz."""
+    s = 2j * math.pi * frequency
     gain = t0 * np.ones_like(s)
     for zero in zeros:
         gain = gain * (1 + s / (2 * math.pi * zero))
@@ -125,14 +125,13 @@ def nested(t0, zeros, poles):
     return gain
 
 
+def nested(t0, zeros, poles):
+    """A loop gain under 1 at DC, as where a slower loop takes over, on the probe runs' grid."""
+    return rational(FREQUENCY, t0, zeros, poles)
+
+
 def exact_margins(t0, zeros, poles):
-    frequency = np.logspace(2, 10, 400001)
-    s = 2j * math.pi * frequency
-    gain = t0 * np.ones_like(s)
-    for zero in zeros:
-        gain = gain * (1 + s / (2 * math.pi * zero))
-    for pole in poles:
-        gain = gain / (1 + s / (2 * math.pi * pole))
+    gain = rational(np.logspace(2, 10, 400001), t0, zeros, poles)
     phase = np.degrees(np.unwrap(np.angle(gain)))
     above = np.abs(gain) > 1
     edges = np.nonzero(above[:-1] != above[1:])[0]
