@@ -527,8 +527,8 @@ clean-clone CI run of the built change.
      - ``reference_loop_peaking``
    * - S8
      - Found in the first clean-clone CI run with the change (eb9733c): the core's retention row, still on
-       signoff's unmerged netlist, filled in at ``fast_hot_low_vdd``, and one ``function`` run took over
-       16 minutes where the other corners took about one.
+       signoff's unmerged netlist, filled in at ``fast_hot_low_vdd``, and one ``function`` run took
+       16 minutes where the other corners took about one. That run passed in 20.2 minutes.
      - serious
      - ``core.toml`` names the merged netlist too. Its retention is the channel's (0.97185 to 0.97276), and DRC,
        LVS and the layout fault still run on the layout.
