@@ -83,7 +83,7 @@ layout:
 # The channel simulates the extracted core as one instance per device, because the 680 single fingers that
 # Magic writes fill the sparse solver's matrix. The core's own configuration keeps signoff's netlist.
 extracted: layout
-	$(SIGNOFF) extract signoff/core.toml core
+	$(SIGNOFF) extract layout/extract.toml core
 	$(PYTHON) layout/merge.py build/extracted/core.spice --out build/extracted/core_merged.spice
 
 layout-png: layout

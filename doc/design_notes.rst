@@ -1134,7 +1134,7 @@ Merged extracted netlist
 ------------------------
 
 The channel's configurations simulate the extracted core as one instance per device. ``make extracted`` draws the
-core, runs ``signoff extract signoff/core.toml core`` and passes Magic's netlist through ``layout/merge.py``,
+core, runs ``signoff extract layout/extract.toml core`` and passes Magic's netlist through ``layout/merge.py``,
 which writes ``build/extracted/core_merged.spice``. Fingers with the same model, gate, bulk, drain and source
 pair (in either order), w, l and other parameters become one instance with ``m`` equal to their count. Each
 junction area and perimeter is averaged per node, so a finger drawn with drain and source swapped adds its drain
@@ -1147,7 +1147,9 @@ shunt's sense loop in the follower, that row's ``function`` run at ``fast_hot_lo
 first transient took 8 minutes where the other corners took about one (clean-clone CI run of eb9733c). So
 ``core.toml`` names the merged netlist too, and gives 0.97185 to 0.97276 in 34 s on three cores, the same as the
 channel's retention row. DRC and LVS still run on the layout, and signoff holds the merged netlist to the
-schematic and to Magic's capacitance.
+schematic and to Magic's capacitance. ``make extracted`` then extracts with ``layout/extract.toml``, which names
+no merged netlist, because ``signoff extract`` reads the whole configuration and stopped on the netlist it was
+about to produce (clean-clone CI run of cf5a611).
 
 One mismatch draw now serves a whole device where each finger took its own. The kit's MOS subcircuit scales its
 mismatch with 1/sqrt(m w l), so the draw has the whole device's sigma, and the six samples of a row are another

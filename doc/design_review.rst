@@ -531,5 +531,7 @@ clean-clone CI run of the built change.
        16 minutes where the other corners took about one. That run passed in 20.2 minutes.
      - serious
      - ``core.toml`` names the merged netlist too. Its retention is the channel's (0.97185 to 0.97276), and DRC,
-       LVS and the layout fault still run on the layout.
+       LVS and the layout fault still run on the layout. The next clean-clone run stopped in ``make extracted``,
+       because ``signoff extract signoff/core.toml`` now asked for the netlist it was about to produce, so the
+       extraction has its own configuration, ``layout/extract.toml``, which names none.
      - ``signoff run signoff/core.toml`` (34 s on three cores); CI time (README)
