@@ -175,7 +175,7 @@ The bootstrap buffer's noise
    The follower's noise is the known weakness of the circuit, and at 1.2 V there is no room to degenerate it. Its
    noise reaches the input on more than the whole Cd, because its gate capacitance (75 pF from ``fg`` to ``bsout``
    at 100 kHz in the block run at tt, Miller effect of its drain included) is bootstrapped for signal but not for its own
-   noise. It is 71 to 85% of the output noise power in the model and, with the ``fg`` path, 81% (tt) and 87%
+   noise. It is 71 to 85% of the output noise power in the model and, with the ``fg`` path, 79% (tt) and 82%
    (fast_hot) in the transistors' shares. We sized the follower and Cc together against white and 1/f noise and
    raised Cc to 75 pF (below). The rest of the ``fg`` current adds 4 to 13% in the model, highest at the hot
    corners where the follower's gate current is largest.

@@ -26,25 +26,25 @@ Positive charge enters `in`, the CSA output steps down and the inverting shaper 
 <!-- results: written by make datasheet (doc/tables.py) -->
 | Figure | Limit | Worst | Where | Status | Run | Source |
 |---|---|---|---|---|---|---|
-| Gain retention at 270 pF | at least 0.92 | 0.9723 | slow_hot_low_rc | met | channel | extracted core |
-| ENC at 270 pF (e- rms) | at most 6000 | 4219 | fast_hot | met | channel | extracted core |
-| CSA rise time at 270 pF (ns) | at most 80 | 17.5 | slow_hot_low_rc | met | channel | extracted core |
+| Gain retention at 270 pF | at least 0.92 | 0.9718 | slow_hot_low_rc | met | channel | extracted core |
+| ENC at 270 pF (e- rms) | at most 6000 | 4253 | fast_hot | met | channel | extracted core |
+| CSA rise time at 270 pF (ns) | at most 80 | 19.0 | slow_hot_low_rc | met | channel | extracted core |
 | CSA phase margin (deg) | at least 45 | 61.4 | slow_cold, Cd 0 | met | channel | extracted core |
-| Booster phase margin (deg) | at least 45 | 70.6 | fast_hot, Cd 330 pF | met | channel | extracted core |
-| Follower phase margin (deg) | at least 45 | 62.9 | fast_hot, Cd 330 pF | met | channel | extracted core |
-| Shaper phase margin (deg) | at least 45 | 82.6 | slow_cold | met | channel | extracted core |
-| INL, 10 to 400 fC (%) | at most 1 | 0.54 | slow_cold | met | channel | extracted core |
-| Supply current (mA) | at most 4.2 at tt | 2.39 | tt | met | channel | extracted core |
-| Start-up, peak after ramp over settled | 0.97 to 1.03 | 0.9999 | slow_cold | met | channel | extracted core |
-| ENC at 270 pF, stretch (e- rms) | at most 4000 (stretch) | 4219 | fast_hot | missed | channel | extracted core |
-| Gain retention at 270 pF, stretch | at least 0.97 (stretch) | 0.9723 | slow_hot_low_rc | met | channel | extracted core |
-| Gain retention, core configuration | at least 0.92 | 0.9724 | slow_hot_low_rc | met | core | extracted core |
-| Model ENC against the transistors' (%) | at most 15 at tt | 1.2 | tt | met | channel | model and extracted core |
+| Booster phase margin (deg) | at least 45 | 70.7 | fast_hot, Cd 330 pF | met | channel | extracted core |
+| Follower phase margin (deg) | at least 45 | 66.9 | fast_hot_low_vdd, Cd 330 pF | met | channel | extracted core |
+| Shaper phase margin (deg) | at least 45 | 83.0 | slow_cold | met | channel | extracted core |
+| INL, 10 to 400 fC (%) | at most 1 | 0.53 | slow_cold | met | channel | extracted core |
+| Supply current (mA) | at most 4.2 at tt | 2.52 | tt | met | channel | extracted core |
+| Start-up, peak after ramp over settled | 0.97 to 1.03 | 1.0001 | fast_hot | met | channel | extracted core |
+| ENC at 270 pF, stretch (e- rms) | at most 4000 (stretch) | 4253 | fast_hot | missed | channel | extracted core |
+| Gain retention at 270 pF, stretch | at least 0.97 (stretch) | 0.9718 | slow_hot_low_rc | met | channel | extracted core |
+| Gain retention, core configuration | at least 0.92 | 0.9718 | slow_hot_low_rc | met | core | extracted core |
+| Model ENC against the transistors' (%) | at most 15 at tt | 1.3 | tt | met | channel | model and extracted core |
 
-The runs are channel (`build/signoff/channel`, signoff run, values.csv written 2026-12-24 02:24 UTC) and core (`build/signoff/core`, signoff run, values.csv written 2026-12-24 02:24 UTC).
+The runs are channel (`build/signoff/channel`, signoff run, values.csv written 2026-12-24 05:25 UTC) and core (`build/signoff/core`, signoff run, values.csv written 2026-12-24 05:27 UTC).
 <!-- end of results -->
 
-The table above comes from the clean-clone CI run of commit 96714e1. It is written between its two marker lines by `make datasheet` (`doc/tables.py`) from the folders of signoff
+The table above comes from the clean-clone CI run of commit 72f9691, and the model's agreement at every corner from `make model-agreement` on a scratch copy with the same devices. It is written between its two marker lines by `make datasheet` (`doc/tables.py`) from the folders of signoff
 runs, and edits to it are overwritten. Each row takes its figures from the first run that holds it. The worst value
 is taken over the corners at which the row is judged, and is the smallest for a lower limit, the largest for an
 upper one and the one nearest a bound for a range. The status is signoff's own verdict from the same run. The
@@ -52,7 +52,8 @@ channel rows come from `signoff run signoff/channel.toml` and the core's own ret
 `signoff run signoff/core.toml`, both in `bash .ci/run`. Extracted core means the whole channel with the core
 extracted from its layout (Magic, capacitance only) and the other blocks on the schematic, with estimated wire loads
 and junction areas. The channel's configurations simulate that extraction with its parallel fingers merged into one
-instance per device (`make extracted`), and the core's own configuration simulates it as Magic writes it. The model's agreement compares the model's ENC, whose parameters come from block runs on the
+instance per device (`make extracted`), and so does the core's own configuration, whose DRC and LVS run on the
+layout. The model's agreement compares the model's ENC, whose parameters come from block runs on the
 same netlists, with that of the transistors. The crossing of ss, 1.08 V, 85 C with high passives is judged apart by
 `signoff run signoff/slow_hot_high_rc.toml`, and `signoff/pending` lists every open item.
 
@@ -101,9 +102,8 @@ that everything that failed is on the pending list.
 | `make sizing` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, the follower's operating points, and the follower and Cc choice, in `build/sizing` |
 
 CI runs `.ci/run`, which installs the Python packages, prints `signoff/pending` and calls `make test`.
-On clean clones with an empty HOME, `bash .ci/run` took 7.7 minutes (commit 96714e1) and 6.0 minutes
-(commit 095e917) on 8 cores. In both runs the channel ended SIGNOFF OPEN with only pending rows failing, and the
-core and the crossing ended SIGNOFF PASS.
+On a clean clone with an empty HOME, `bash .ci/run` took 5.1 minutes on 8 cores (commit 72f9691). The channel
+ended SIGNOFF OPEN with only a pending fault failing, and the core and the crossing ended SIGNOFF PASS.
 
 ## Documents
 
