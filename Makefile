@@ -80,8 +80,9 @@ pulse: benches/csi_pulse.spice
 layout:
 	$(PYTHON) layout/core.py --out build/gds/core.gds
 
-# The channel simulates the extracted core as one instance per device, because the 680 single fingers that
-# Magic writes fill the sparse solver's matrix. The core's own configuration keeps signoff's netlist.
+# The configurations simulate the extracted core as one instance per device, because the 680 single fingers that
+# Magic writes fill the sparse solver's matrix. The extraction has a configuration of its own that names no
+# merged netlist, since signoff extract reads the whole configuration.
 extracted: layout
 	$(SIGNOFF) extract layout/extract.toml core
 	$(PYTHON) layout/merge.py build/extracted/core.spice --out build/extracted/core_merged.spice
