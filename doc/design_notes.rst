@@ -656,9 +656,9 @@ The follower's loop with the sense loop nested in it
    tt with 330 pF starts at -10.5 dB, crosses 1 upward near 3.5 kHz with +69 deg, peaks at 27 dB near
    180 kHz and crosses down near 6.5 MHz with 77 deg. The loop-gain script used to stop on a gain under 1 at
    its lowest frequency. It now judges every unity crossing by how far its phase, taken from the phase at the
-   lowest frequency, stays from 180 deg, and reports the smallest margin (66.5 to 110 deg over the locked
-   corners). ``tests/test_loopgain.py`` holds nested loops with the worse crossing at either end and a
-   crossing past -180 deg, which must give a negative margin.
+   lowest frequency, stays from 180 deg, and reports the smallest margin (66.9 to 109.0 deg over the locked
+   corners in the clean-clone CI run of c01b52f). ``tests/test_loopgain.py`` holds nested loops with the worse
+   crossing at either end and a crossing past -180 deg, which must give a negative margin.
 
    The sense loop itself is held by ``senseloop``, which pushes an AC current into ``senseout`` and reads
    1/(1 + T) there. It gives -11.5 to -12.5 dB at 10 Hz (a loop gain of 3) and no peaking at any corner. In a

@@ -365,8 +365,8 @@ scratch copy on the schematic.
      - A 1.9 pF cap_cmim across the rppd (``xcshift``). With the core extracted the loop kept 71.4 to 79.9 deg at
        the five corners (scratch copy with the probe). Built with the sense loop (S1 to S7), with the rppd at
        75 um.
-     - ``reference_loop_peaking`` (``refloop``, 6.05 dB at fast_hot without the capacitor, at most 0.11 dB with
-       it)
+     - ``reference_loop_peaking`` (``refloop``, 6.05 dB at fast_hot without the capacitor, at most 0.094 dB with
+       it, clean-clone CI run of c01b52f)
    * - Y2
      - The follower's folding device sat 17 to 27 mV under its saturation voltage at slow_cold, and a uniform
        shift of ``fd`` cannot help because the sink has only 35 mV at both fast corners.
@@ -475,7 +475,7 @@ clean-clone CI run of the built change.
      - serious
      - ``measure/loopgain.py`` judges every unity crossing and reports the smallest margin, with tests of nested
        loops, the worse crossing at either end, and a crossing past -180 deg.
-     - ``tests/test_loopgain.py``; ``follower_phase_margin`` (66.5 deg at worst)
+     - ``tests/test_loopgain.py``; ``follower_phase_margin`` (66.9 deg at worst, clean-clone CI run of c01b52f)
    * - S2
      - ``bsout_window_low`` was met on six samples only. With 30 samples at ``slow_hot_low_rc`` sigma was
        13.5 mV instead of 7.9 and three sigma -11.4 mV, with ``bsout_window_high`` at 5.3 mV and the reference
