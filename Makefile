@@ -6,7 +6,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= 8
 
-.PHONY: all channel sizing crossings inl-mismatch input-range pulse layout extracted layout-png model model-agreement datasheet plots unit test signoff clean
+.PHONY: all channel sizing crossings inl-mismatch input-range lc-settle lc-train lc-loop lc-enc pulse layout extracted layout-png model model-agreement datasheet plots unit test signoff clean
 
 all: channel
 
@@ -66,6 +66,45 @@ input-range: benches/csi_pulse.spice extracted
 	$(PYTHON) -m measure.input_range --current-log build/input_range/current.log --rate-log build/input_range/rate.log \
 		--corners $(LOCKED) --currents $(CURRENTS) --rates $(RATES) \
 		--command "$(CURRENT_RUN)" --command "$(RATE_RUN)" --out build/input_range/table.md
+
+# long transients of the leakage compensator, outside CI; tables in build/leakage
+LC_SETTLE_CORNERS ?= tt,slow_cold,fast_hot
+LC_TRAIN_CORNERS ?= tt,slow_cold
+LC_SETTLE_RUN = $(SIGNOFF) sim benches/leakage_range.toml leakage_powerup leakage_polarity leakage_sign leakage_overrange \
+	leakage_tail -j 3 --corner $(LC_SETTLE_CORNERS) --out build/leakage/settle
+LC_ENABLE_RUN = $(SIGNOFF) sim benches/leakage_range.toml leakage_enable -j 3 --corner $(LC_SETTLE_CORNERS) --at idc=0,1u \
+	--out build/leakage/enable
+LC_TRAIN_RUN = $(SIGNOFF) sim benches/leakage_range.toml leakage_train -j 3 --corner $(LC_TRAIN_CORNERS) --at rate=10k,100k \
+	--at lcen=0,1 --out build/leakage/train
+lc-settle: benches/csi_pulse.spice extracted
+	@mkdir -p build/leakage
+	$(LC_SETTLE_RUN) | tee build/leakage/settle.log
+	$(LC_ENABLE_RUN) | tee build/leakage/enable.log
+	$(PYTHON) -m measure.leakage settle build/leakage/settle.log build/leakage/enable.log --corners $(LC_SETTLE_CORNERS) \
+		--command "$(LC_SETTLE_RUN)" --command "$(LC_ENABLE_RUN)" --out build/leakage/settle.md
+
+# the compensator's loop gain by Tian's injection where ngspice finds an operating point with lc_en high,
+# outside CI; the log keeps the corners where it finds none
+LC_LOOP_RUN = $(SIGNOFF) sim benches/leakage_range.toml leakage_loop -j 3 --corner $(LOCKED) --at idc=0,50n,1u \
+	--out build/leakage/loop
+lc-loop: benches/csi_pulse.spice extracted
+	@mkdir -p build/leakage
+	-$(LC_LOOP_RUN) | tee build/leakage/loop.log
+
+lc-train: benches/csi_pulse.spice extracted
+	@mkdir -p build/leakage
+	$(LC_TRAIN_RUN) | tee build/leakage/train.log
+	$(PYTHON) -m measure.leakage train build/leakage/train.log --corners $(LC_TRAIN_CORNERS) \
+		--command "$(LC_TRAIN_RUN)" --out build/leakage/train.md
+
+# the model's ENC against the current that the compensator returns, at every locked corner, outside CI;
+# table in build/model/leakage
+LC_ENC_RUN = $(SIGNOFF) sim benches/leakage_range.toml model_leakage -j 2 --corner $(LOCKED) --out build/model/leakage/sim
+lc-enc: benches/csi_pulse.spice extracted
+	@mkdir -p build/model/leakage
+	$(LC_ENC_RUN) | tee build/model/leakage/sim.log
+	$(PYTHON) -m model.leakage build/model/leakage/sim --corners $(LOCKED) --command "$(LC_ENC_RUN)" \
+		--out build/model/leakage/table.md
 
 # six mismatch samples of inl at every locked corner, outside CI; table in build/inl_mismatch
 inl-mismatch: benches/csi_pulse.spice extracted

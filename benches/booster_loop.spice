@@ -1,5 +1,5 @@
 booster_loop: loop gain of the cascode booster at its output
-.param cdet=330p
+.param cdet=330p lcen=0 lcpol=0
 .include loop_bench.spice
 vdd vdd 0 {vdd}
 vfold fold_y fold_x 0

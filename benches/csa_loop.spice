@@ -1,5 +1,5 @@
 csa_loop: CSA loop gain at the folding node with the bootstrap active
-.param cdet=330p
+.param cdet=330p lcen=0 lcpol=0
 .include loop_bench.spice
 vdd vdd 0 {vdd}
 vprobe fold_y fold_x dc 0 ac 1

@@ -1,5 +1,5 @@
 follower_loop: local loop gain of the bootstrap follower at its drain
-.param cdet=330p
+.param cdet=330p lcen=0 lcpol=0
 .include loop_bench.spice
 vdd vdd 0 {vdd}
 vfold fold_y fold_x 0

@@ -1,5 +1,5 @@
 function: whole channel, CsI pulse, shaper peak at Cd and at 0 pF
-.param cdet=270p qin=100f
+.param cdet=270p qin=100f lcen=0 lcpol=0
 .include channel_bench.spice
 vdd vdd 0 {vdd}
 xq far near csi_pulse qin={qin} tstart=1u

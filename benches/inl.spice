@@ -1,5 +1,5 @@
 inl: shaper peaks from 10 to 400 fC at Cd, each charge in its own transient
-.param cdet=270p qin=10f
+.param cdet=270p qin=10f lcen=0 lcpol=0
 .include channel_bench.spice
 vdd vdd 0 {vdd}
 xq far near csi_pulse qin={qin} tstart=1u

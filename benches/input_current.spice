@@ -1,5 +1,5 @@
 input_current: whole channel at 270 pF with a DC input current, shaper peaks for 100 and 400 fC
-.param cdet=270p idc=0 qin=100f
+.param cdet=270p idc=0 qin=100f lcen=0 lcpol=0
 .csparam idc_set={idc}
 .include channel_bench.spice
 vdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 input_rate: whole channel at 270 pF, evenly spaced 400 fC CsI pulses at {rate}
-.param cdet=270p rate=100k span=20u first=0.3u
+.param cdet=270p rate=100k span=20u first=0.3u lcen=0 lcpol=0
 .include channel_bench.spice
 vdd vdd 0 {vdd}
 

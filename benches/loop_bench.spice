@@ -8,6 +8,7 @@
 .include ../spice/bias.spice
 .include ../spice/ota.spice
 .include ../spice/shaper.spice
+.include ../spice/leakage.spice
 .include detector.spice
 
 xcore vdd 0 in fold_x rep fg bsout fd_x core
@@ -18,8 +19,15 @@ xfollower vdd 0 fg bsout fd_y vbp vbg follower
 xbias vdd 0 iref vbn vbp vcn vcp vbg bias
 xota vdd 0 rep inn out_x vbn ota
 xshaper vdd 0 csa_out rep vgrf inn out_y shaper
+xleakage vdd 0 leak_x csa_out rep vbn vbp lc_en lc_pol leakage
+vleak in leak_x dc 0 ac 0
 xdet in bsout near far detector cdet={cdet}
 cload out_y 0 2p
+
+blcen lc_en_drive 0 v = {lcen} * v(vdd)
+rlcen lc_en_drive lc_en 1k noisy=0
+blcpol lc_pol_drive 0 v = {lcpol} * v(vdd)
+rlcpol lc_pol_drive lc_pol 1k noisy=0
 
 ibias 0 iref 10u
 rbias iref 0 10meg noisy=0

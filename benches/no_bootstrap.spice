@@ -1,5 +1,5 @@
 no_bootstrap: whole channel with the detector's far node on board ground, shaper peak and output noise
-.param cdet=270p qin=100f qtest=0
+.param cdet=270p qin=100f qtest=0 lcen=0 lcpol=0
 .include channel_bench.spice
 vdd vdd 0 {vdd}
 xq far near csi_pulse qin={qin} tstart=1u

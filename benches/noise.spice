@@ -1,7 +1,10 @@
 noise: output noise of the channel and its gain for a 5 ns test charge
-.param cdet=270p qin=100f
+.param cdet=270p qin=100f lcen=0 lcpol=0 idc=0
 .include channel_bench.spice
 vdd vdd 0 {vdd}
+
+* dark current, held by the compensator when lc_en is high
+idark 0 near dc {idc}
 iq far near dc 0 ac 1 pulse(0 {qin/5n} 1u 0.5n 0.5n 4.5n 1)
 
 .control

@@ -1,5 +1,5 @@
 powerup: shaper peak 20 ms after a supply ramp from 0 V over the peak 20 ms later, with no operating point
-.param cdet=270p qin=100f tramp=10u
+.param cdet=270p qin=100f tramp=10u lcen=0 lcpol=0
 .include channel_bench.spice
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 xq1 far near csi_pulse qin={qin} tstart=20m

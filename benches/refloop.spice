@@ -1,5 +1,5 @@
 refloop: closed-loop peaking of the follower's sink reference loop
-.param cdet=270p
+.param cdet=270p lcen=0 lcpol=0
 .include channel_bench.spice
 vdd vdd 0 {vdd}
 

@@ -1,5 +1,5 @@
 rise: CSA output for 100 fC in a 5 ns rectangle, at Cd and at 0 pF
-.param cdet=270p qin=100f
+.param cdet=270p qin=100f lcen=0 lcpol=0
 .include channel_bench.spice
 vdd vdd 0 {vdd}
 iq far near pulse(0 {qin/5n} 1u 0.5n 0.5n 4.5n 1)

@@ -1,5 +1,5 @@
 shaper_loop: loop gain of the shaper OTA at its output
-.param cdet=270p
+.param cdet=270p lcen=0 lcpol=0
 .include loop_bench.spice
 vdd vdd 0 {vdd}
 vfold fold_y fold_x 0

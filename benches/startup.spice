@@ -1,5 +1,5 @@
 startup: shaper peak 20 ms after a supply ramp from 0 V, and in the settled channel
-.param cdet=270p qin=100f ramp=1 tramp=10u tq=20m
+.param cdet=270p qin=100f ramp=1 tramp=10u tq=20m lcen=0 lcpol=0
 .include channel_bench.spice
 vdd vdd 0 pwl(0 {vdd*(1-ramp)} {tramp} {vdd})
 xq far near csi_pulse qin={qin} tstart={tq}

@@ -1,5 +1,5 @@
 supply: idle supply current
-.param cdet=270p
+.param cdet=270p lcen=0 lcpol=0
 .include channel_bench.spice
 vdd vdd 0 {vdd}
 

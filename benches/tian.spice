@@ -8,13 +8,17 @@ if not ($?loop & $?probe & $?injector & $?node_x & $?node_y)
   quit 1
 end
 
+if not $?fstart
+  set fstart = 1
+end
+
 alter @{$probe}[acmag] = 1
 alter @{$injector}[acmag] = 0
-ac dec 20 1 10g
+ac dec 20 $fstart 10g
 wrdata {$loop}_v.txt v({$node_x}) v({$node_y}) i({$probe})
 
 alter @{$probe}[acmag] = 0
 alter @{$injector}[acmag] = 1
-ac dec 20 1 10g
+ac dec 20 $fstart 10g
 wrdata {$loop}_i.txt v({$node_x}) v({$node_y}) i({$probe})
 .endc

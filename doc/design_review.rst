@@ -535,3 +535,137 @@ clean-clone CI run of the built change.
        because ``signoff extract signoff/core.toml`` now asked for the netlist it was about to produce, so the
        extraction has its own configuration, ``layout/extract.toml``, which names none.
      - ``signoff run signoff/core.toml`` (34 s on three cores); CI time (README)
+
+Findings on the leakage compensator
+-----------------------------------
+
+The plan's paragraph on the compensator was reviewed before anything was built (C1 to C8). The first cut of the
+block (a resistive error transconductor with 50:1 mirrors, a Miller integrator and series switches at the output
+devices) was then reviewed on its netlist with scratch runs, before it was joined to the product (L1 to L10). The
+block that was built is the one in ``spice/leakage.spice``. Its figures are in the design notes, section
+"Leakage compensator", and come from ``signoff sim`` of the named benches on the schematic with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A loop that removes the DC current also removes a train's mean current, so with the compensator on the chain
+       is AC-coupled: 400 fC at 100 kHz (40 nA mean) lowers the baseline by 60 to 90 mV.
+     - serious
+     - Stated and measured in both modes. A gated hold of the slow node is left for later.
+     - ``make lc-train`` (trains at 10 and 100 kHz, both modes), table in the design notes
+   * - C2
+     - A complementary half that holds 50 nA of the other sign stands 100 nA, whose shot noise costs 8 to 17% of
+       the noise power.
+     - serious
+     - The side that is not selected stands a fixed 6 to 11 nA, and the other sign reaches 20 nA with Rf.
+     - ``leakage_dc`` at -20 nA (rows ``leakage_peak_shift_other``, ``leakage_margins``). The noise share could not be
+       run with the compensator on (L3)
+   * - C3
+     - An output pair with its gate on ``csa_out`` is a second feedback resistor that the pole-zero copy does not
+       hold.
+     - serious
+     - Only output devices touch ``in``, their gates from the slow node. The conductance target of 1% of 1/Rf above
+       1 kHz cannot be met by any single-integrator loop that settles in milliseconds (L9), so peaks and tails are
+       judged instead.
+     - ``inl_lc`` and ``function_lc`` (rows ``inl_leakage``, ``retention_leakage``), the tail after 400 fC in
+       ``make lc-train``
+   * - C4
+     - The loop's gain grows with its current: 25 deg at 1 uA for a loop sized at 10 nA, and a 1% tail after
+       400 fC needs a closed-loop time constant of at least 0.4 ms.
+     - serious
+     - Sized at 1 uA: degenerated sink, 10 pF Miller integrator, 2 nS error transconductance.
+     - ``leakage_loopstep`` at 0, 50 nA and 1 uA (rows ``leakage_loop_overshoot``, ``leakage_time_constant``),
+       ``make lc-loop`` for the phase margin where the operating point converges
+   * - C5
+     - At that time constant the slow node slews a few mV/ms, so power-up with current, pin edges, a change of sign
+       and an over-range each take 50 to 260 ms.
+     - serious
+     - A degenerated error pair (0.3 V of range) and a fast path for 1 to 4 ms after ``lc_en`` or the supply rises.
+       Pin edges of ``lc_pol``, sign changes and over-range get no fast path, and settle slowly (pending).
+     - ``make lc-settle``, table in the design notes
+   * - C6
+     - ``in`` spans about 0.6 V (slow_cold) to 1.0 V over corners, not 0.67 to 0.85 V.
+     - minor
+     - The error pair is NMOS, its gates on ``csa_out`` and ``rep``, with 0.25 V left for its tails at slow_cold.
+     - operating levels printed by every bench
+   * - C7
+     - At 1 uA the output device adds at least 2q x 1 uA, and an unfiltered mirror would take slow_cold to about
+       6560 e-.
+     - minor
+     - A degenerated, strongly inverted sink driven from the integrator.
+     - row ``enc_leakage``, which cannot run (L3); the model's ENC against current, ``make lc-enc``
+   * - C8
+     - CI has half a minute left of its 30, and these rows need millisecond transients.
+     - minor
+     - The CI rows are two short transient benches at every corner and two single-corner ones; the long records
+       are make targets.
+     - CI time in the README
+   * - L1
+     - ENC with the first cut on: 7623 e- at tt with 1 uA, and 20.7% of the noise power at no current. The error
+       transconductor's input noise (attenuated mirrors, sense diodes) appears at ``csa_out`` inside the loop's
+       bandwidth and passes the shaper's DC gain.
+     - serious
+     - An NMOS error pair with large devices in place of the resistors and diodes, a 3 uA Miller stage and a
+       degenerated sink. Scratch runs of that circuit gave 4241 to 5102 e- at 1 uA and a 1.0 to 1.5% share at no
+       current (design notes). The final circuit's noise could not be run (L3).
+     - row ``enc_leakage`` (pending), ``make lc-enc``
+   * - L2
+     - After ``lc_en`` rose at no current, ``csa_out`` jumped 132 mV and took 20 ms to settle at slow_cold.
+     - serious
+     - The integrator is preset while off, from a replica of its driver, and the fast path runs after each rising
+       ``lc_en``.
+     - ``make lc-settle``
+   * - L3
+     - No operating point at slow_cold with ``lc_en`` high and little current.
+     - serious
+     - Not cured. With the final block ngspice finds no operating point with ``lc_en`` high at any corner, with or
+       without a nodeset taken from a settled transient. Every CI bench with the compensator on solves its
+       operating point with ``lc_en`` low and raises it in the transient. ``.noise`` and the AC loop cannot be run
+       that way, so ``enc_leakage`` and ``enc_leakage_off_current`` are pending.
+     - rows named, pending list
+   * - L4
+     - After 3 uA stepped back to 1 uA the integrator had wound to a rail, and ``csa_out`` sat at +465 mV for
+       4.5 ms.
+     - serious
+     - Not fixed (no clamp on the slow node).
+     - ``make lc-settle`` (over-range case), pending
+   * - L5
+     - +1 uA to -1 uA with ``lc_pol`` toggled took 3.9 ms, with the CSA at its rail.
+     - minor
+     - As L4.
+     - ``make lc-settle``
+   * - L6
+     - At -20 nA with the sink selected at fast_hot the CSA's PMOS cascode margin goes to -4.9 mV.
+     - minor
+     - Park current raised to 9.5 nA at fast_hot, as far as the 10 nA limit allows. Still -9.8 mV after the
+       later changes (pending).
+     - row ``leakage_margins``
+   * - L7
+     - With the source selected, the sink's gate sat on the shared slow node at vdd and only two switches stopped a
+       fully-on sink: 14.2 nA stood on the unselected side at fast_hot_low_vdd.
+     - minor
+     - Each output device gets its own gate, from the slow node through a transmission gate while selected and held
+       at its off rail otherwise. No switch sits in series at ``in``.
+     - ``leakage_dc`` at -20 nA, both ``lc_pol`` settings
+   * - L8
+     - At slow_hot_low_rc with 1 uA the slow node sat at 0.992 V on a 1.08 V supply.
+     - minor
+     - Wider sink (0.3/10 um) with a 100 kOhm degeneration and no series switch: 0.83 V there.
+     - ``leakage_dc``
+   * - L9
+     - The conductance target (1% of 1/Rf above 1 kHz) cannot be met: with one integrator it equals f_u/f.
+     - minor
+     - Replaced by peak, INL and tail rows (C3).
+     - as C3
+   * - L10
+     - At no current at fast_hot the loop's DC gain was 16.8 dB, the driver in triode.
+     - minor
+     - The Miller driver and the output gates changed (L7, L8).
+     - ``leakage_loopstep`` at no current

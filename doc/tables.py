@@ -420,6 +420,9 @@ def ports(runs, corners):
          "follower output, to the far node through Cbs"],
         ["``out``", "output", f"{levels['out'][0]:.3f} V, baseline ({levels['out'][1]})",
          "positive pulses, 400 fC full scale, 2 pF load"],
+        ["``lc_en``", "input", "0 V or vdd", "leakage compensator on when high; low, the default, leaves it off"],
+        ["``lc_pol``", "input", "0 V or vdd",
+         "low (the default): a sink takes the current of the signal's sign; high: a source takes the other sign"],
     ]
     return list_table(["Port", "Kind", "DC level at tt", "Note"], lines)
 

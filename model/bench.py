@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 """Model bench: the block runs at the corner give the model's parameters and its figures at 270 pF. Without
 --model-only the transistors' figures from the channel's own noise, function and rise decks, and from the
-no_bootstrap deck with the far node on board ground, are printed beside them."""
+no_bootstrap deck with the far node on board ground, are printed beside them. With the leakage cell among the
+blocks, the compensator's runs are added and the model's ENC with 1 uA returned is printed as well."""
 import argparse
+import math
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -21,6 +24,8 @@ LARGE_DETECTOR = 1e-9
 AB_FREQUENCY = 160e3
 TEST_CHARGE = 100e-15
 START = 1e-6
+FULL_LEAKAGE = 1e-6
+DC_IN = re.compile(r"^dc_in\s*=\s*(\S+)", re.MULTILINE)
 
 
 def peak_ratio(folder, numerator, denominator):
@@ -64,7 +69,32 @@ def model_figures(channel):
         "rise_ns": 1e9 * channel.rise_time(DETECTOR, True),
         "bootstrap_gain": channel.bootstrap_gain(DETECTOR, AB_FREQUENCY),
     }
+    if "leakage" in channel.p:
+        figures["enc_leakage_1ua_e"] = Channel(channel.p, FULL_LEAKAGE).enc(DETECTOR, True)[0]
     return figures, shares
+
+
+def leakage_runs(folder, cells, header, netlist, blocks_log):
+    """The compensator's block runs, with in held at the level that the model's block deck found."""
+    match = DC_IN.search(blocks_log)
+    if not match:
+        raise DeckError("model_blocks: no dc_in in its log")
+    simulate(ROOT / "benches" / "model_leakage.spice", folder, cells, header, netlist, {"vin": float(match[1])})
+    return parameters.extract_leakage(folder)
+
+
+def describe_leakage(channel):
+    leakage = channel.p["leakage"]
+    frequency = np.array([AB_FREQUENCY])
+    full = Channel(channel.p, FULL_LEAKAGE)
+    return {
+        "leakage_park_na": 1e9 * leakage["park_current"],
+        "leakage_offset_1ua_mv": 1e3 * leakage["csa_out_error"][-1],
+        "leakage_noise_0_160k_fa": 1e15 * Channel(channel.p, 0.0).compensator_noise(frequency)[0],
+        "leakage_noise_1ua_160k_fa": 1e15 * full.compensator_noise(frequency)[0],
+        "leakage_crossover_0_hz": Channel(channel.p, 0.0).compensator_crossover(DETECTOR),
+        "leakage_crossover_1ua_hz": full.compensator_crossover(DETECTOR),
+    }
 
 
 def describe(values):
@@ -104,18 +134,22 @@ def main(argv=None):
         return 1
     cells = args.cells.split(",")
     try:
-        simulate(ROOT / "benches" / "model_blocks.spice", folder, cells, header, netlist)
+        blocks_log = simulate(ROOT / "benches" / "model_blocks.spice", folder, cells, header, netlist)
         values = parameters.extract(folder)
+        if "leakage" in cells:
+            values["leakage"] = leakage_runs(folder, cells, header, netlist, blocks_log)
         parameters.save(values, folder / "parameters.json")
         channel = Channel(parameters.load(folder / "parameters.json"))
         model, shares = model_figures(channel)
+        described = describe(values) | (describe_leakage(channel) if "leakage" in values else {})
         measured = None if args.model_only else transistors(folder, cells, header, netlist)
     except (DeckError, parameters.ParameterError, noise_enc.EncError, WaveformError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
-    for name, value in describe(values).items():
-        print(f"{name} = {value:.5g}")
+    for name, value in described.items():
+        if math.isfinite(value):
+            print(f"{name} = {value:.5g}")
     for name, value in shares.items():
         print(f"model_{name}_share_pct = {value:.4g}")
     for name, value in model.items():

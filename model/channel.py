@@ -2,6 +2,9 @@
 the CSA as open-loop gain A(f) closing through Cf and Rf, the shaper as its measured response from csa_out to out,
 and the noise of each block as a density at the node where it enters.
 
+With the leakage compensator on, its transconductance from csa_out into in closes its loop in the same
+equations, and its noise current enters in. Both are interpolated between the returned currents that were run.
+
 With the bootstrap, the follower drives the detector's far node through its output admittance, so the share of the
 input swing that reaches the far side of Cd (Ab) falls with frequency and with Cd. Without it, the far node is held
 at its DC level and Ab = 0.
@@ -48,8 +51,19 @@ def interpolate(entry, frequency):
 
 
 class Channel:
-    def __init__(self, parameters):
+    def __init__(self, parameters, leakage=None, dark_shot=False):
+        """`leakage` is the dark current that the compensator returns, or None with the compensator off.
+        `dark_shot` adds the full shot noise of that current at in."""
         self.p = parameters
+        self.leakage = leakage
+        self.dark_shot = dark_shot
+        if leakage is not None:
+            if "leakage" not in parameters:
+                raise ValueError("the parameters hold no compensator runs")
+            currents = parameters["leakage"]["current"]
+            if not min(currents) <= leakage <= max(currents):
+                raise ValueError(f"{leakage:g} A is outside the compensator's runs ({min(currents):g} to "
+                                 f"{max(currents):g} A)")
 
     # blocks
     def gain(self, f):
@@ -66,14 +80,40 @@ class Channel:
         noise = self.p["noise"]
         return np.interp(np.log(f), np.log(noise["frequency"]), np.asarray(noise[name]))
 
+    def compensator_weights(self):
+        """Run indices and weights that give the held current, linear in current."""
+        currents = np.asarray(self.p["leakage"]["current"])
+        upper = int(np.clip(np.searchsorted(currents, self.leakage), 1, len(currents) - 1))
+        share = float(np.clip((self.leakage - currents[upper - 1]) / (currents[upper] - currents[upper - 1]), 0, 1))
+        return ((upper - 1, 1 - share), (upper, share))
+
+    def compensator_gain(self, f):
+        """Current into in per volt at csa_out, or 0 with the compensator off."""
+        if self.leakage is None:
+            return np.zeros(len(f))
+        return sum(weight * interpolate(self.p["leakage"]["gain"][index], f)
+                   for index, weight in self.compensator_weights())
+
+    def compensator_noise(self, f):
+        """Noise current density into in with the loop open, power linear in current."""
+        leakage = self.p["leakage"]
+        x = np.log(f)
+        power = sum(weight * np.interp(x, np.log(leakage["frequency"]), np.asarray(leakage["noise"][index])) ** 2
+                    for index, weight in self.compensator_weights())
+        if self.dark_shot:
+            power = power + 2 * ELECTRON * max(self.leakage, 0.0)
+        return np.sqrt(power)
+
     # node equations
     def solve(self, f, cd, bootstrap, sources):
         """Node voltages for unit sources, one column each. `sources` maps a name to a right-hand side builder,
-        and every source also sees the CSA's series input source `en` through A."""
+        and every source also sees the CSA's series input source `en` through A. The builders get the
+        admittance from csa_out into in, which is Cf with Rf and the compensator's transconductance."""
         f = np.asarray(f, float)
         s = 2j * math.pi * f
         a = self.gain(f)
         yf = self.feedback(s)
+        g = self.compensator_gain(f)
         follower = self.p["follower"]
         cc = self.p["coupling_capacitance"]
 
@@ -86,8 +126,8 @@ class Channel:
                 y[:, n1, n2] -= admittance
                 y[:, n2, n1] -= admittance
 
-        # CSA: its input device, and Cf with Rf to an output at -A (v(in) + en)
-        y[:, IN, IN] += interpolate(self.p["csa"]["input_admittance"], f) + yf * (1 + a)
+        # CSA: its input device, and Cf with Rf to an output at -A (v(in) + en), which also drives the compensator
+        y[:, IN, IN] += interpolate(self.p["csa"]["input_admittance"], f) + yf * (1 + a) + g * a
         branch(IN, FG, s * cc)
 
         # follower two-port at fg and bsout
@@ -114,7 +154,7 @@ class Channel:
 
         rhs = np.zeros((len(f), NODES, len(sources)), complex)
         for column, build in enumerate(sources.values()):
-            build(rhs[:, :, column], a, yf)
+            build(rhs[:, :, column], a, yf + g)
         if not bootstrap:
             rhs[:, FAR, :] = 0
         voltages = np.linalg.solve(y, rhs)
@@ -210,13 +250,34 @@ class Channel:
 
         sources = {"csa_series": series, "input_current": current_into(IN), "fg_current": current_into(FG),
                    "follower": follower_pair}
+        if self.leakage is not None:
+            sources["compensator"] = current_into(IN)
         _, out, _ = self.outputs(f, cd, bootstrap, sources, series="csa_series")
         densities = {name: self.noise_density(name, f) for name in ("csa_series", "input_current")}
         densities["fg_current"] = np.sqrt(alone)
         densities["follower"] = np.sqrt(follower)
+        if self.leakage is not None:
+            densities["compensator"] = self.compensator_noise(f)
         parts = {name: np.abs(out[:, column]) * densities[name] for column, name in enumerate(sources)}
         parts["shaper_series"] = np.abs(self.shaper(f)) * self.noise_density("shaper_series", f)
         return f, parts
+
+    def compensator_crossover(self, cd, bootstrap=True):
+        """Frequency where the compensator's loop gain through the CSA falls to 1, or nan if it never
+        reaches 1 between 0.01 Hz and 1 MHz."""
+        f = np.logspace(-2, 6, 801)
+        open_loop = Channel(self.p)
+
+        def into_input(rhs, a, yf):
+            rhs[:, IN] = 1
+        csa, _, _ = open_loop.outputs(f, cd, bootstrap, {"test": into_input})
+        loop = np.abs(self.compensator_gain(f) * csa[:, 0])
+        above = np.nonzero(loop >= 1)[0]
+        if len(above) == 0 or above[-1] == len(f) - 1:
+            return float("nan")
+        last = above[-1]
+        x = np.interp(0.0, [np.log(loop[last + 1]), np.log(loop[last])], [np.log(f[last + 1]), np.log(f[last])])
+        return float(np.exp(x))
 
     def enc(self, cd, bootstrap=True):
         """ENC in electrons for the 5 ns test charge, as the noise bench takes it, and each block's share of the

@@ -5,6 +5,9 @@ CSA's open-loop gain, the feedback pair and the shaper. The noise runs give the 
 those nodes, and the cross-spectrum of the follower's currents into fg and bsout. The CSA's gain, the follower's
 admittances and the shaper's response are kept as tables over frequency. The feedback pair and Cc are taken in the
 mid band, and the shaper's time constants come from a CR-RC fit that is only reported.
+
+With the leakage cell, benches/model_leakage.spice adds the compensator at a set of returned currents: its noise
+current into in with its loop open, and its transconductance from csa_out into in that closes the loop.
 """
 import json
 import math
@@ -22,6 +25,10 @@ SHAPER_BAND = (1e1, 3e6)               # above it the shaper's own feedthrough t
 SHAPER_JUDGED = (1e1, 2e6)
 SHAPER_TOLERANCE = 0.08                 # worst log error of the fit
 VERSION = 2
+
+# currents of benches/model_leakage.spice, by the names of its files
+LEAKAGE_CASES = {"0": 0.0, "10n": 10e-9, "50n": 50e-9, "100n": 100e-9, "200n": 200e-9, "500n": 500e-9, "1u": 1e-6}
+LEAKAGE_TOLERANCE = 1e-9                # returned current against the held one, A
 
 
 class ParameterError(Exception):
@@ -170,6 +177,68 @@ def extract(folder):
     }
 
 
+def dc_values(path):
+    """The `name = value` lines of an ngspice print."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ParameterError(f"{path} does not exist")
+    values = {}
+    for line in path.read_text(errors="replace").splitlines():
+        name, equals, value = line.partition("=")
+        if equals:
+            try:
+                values[name.strip()] = float(value)
+            except ValueError:
+                raise ParameterError(f"{path}: {line.strip()!r} is not a number") from None
+    return values
+
+
+def extract_leakage(folder):
+    """The compensator's entry from the files of benches/model_leakage.spice in `folder`: at each held current,
+    the noise current into in, the transconductance from csa_out into in, and the sink's DC levels."""
+    folder = pathlib.Path(folder)
+    returned_currents, sink, gate, error, noise, gain = [], [], [], [], [], []
+    noise_frequency = gain_frequency = None
+    for case, held in LEAKAGE_CASES.items():
+        values = dc_values(folder / f"model_leakage_dc_{case}.txt")
+        try:
+            returned = values["returned"]
+            sink.append(values["sink"])
+            gate.append(values["sinkgate"])
+            error.append(values["error"])
+        except KeyError as missing:
+            raise ParameterError(f"model_leakage_dc_{case}.txt: no value of {missing}") from None
+        if not abs(returned - held) <= LEAKAGE_TOLERANCE:
+            raise ParameterError(f"model_leakage_dc_{case}.txt: the compensator returns {returned:.4g} A, "
+                                 f"not {held:g} A")
+        returned_currents.append(returned)
+
+        f, density = spectrum(folder / f"model_leakage_noise_{case}.txt")
+        if noise_frequency is None:
+            noise_frequency = f
+        elif len(f) != len(noise_frequency) or not np.allclose(f, noise_frequency):
+            raise ParameterError(f"model_leakage_noise_{case}.txt has other frequencies than the first case")
+        noise.append(density.tolist())
+
+        f, (response,) = complex_columns(folder / f"model_leakage_gain_{case}.txt", 1)
+        if gain_frequency is None:
+            gain_frequency = f
+        elif len(f) != len(gain_frequency) or not np.allclose(f, gain_frequency):
+            raise ParameterError(f"model_leakage_gain_{case}.txt has other frequencies than the first case")
+        gain.append(table(f, response))
+    return {
+        "current": list(LEAKAGE_CASES.values()),
+        "returned": returned_currents,
+        "park_current": sink[0] - returned_currents[0],
+        "sink_current": sink,
+        "sink_gate": gate,
+        "csa_out_error": error,
+        "frequency": noise_frequency.tolist(),
+        "noise": noise,
+        "gain": gain,
+    }
+
+
 def save(parameters, path):
     pathlib.Path(path).write_text(json.dumps(parameters, indent=1))
 
@@ -220,3 +289,34 @@ def check(parameters, path="parameters"):
         curve = np.asarray(curve, float)
         if len(curve) != len(frequency) or np.any(~np.isfinite(curve)):
             raise ParameterError(f"{path}: the follower's cross-spectrum is short or non-finite")
+    if "leakage" in parameters:
+        check_leakage(parameters["leakage"], path)
+
+
+def check_leakage(leakage, path="parameters"):
+    """The compensator's entry, which is there only when the model bench ran with the leakage cell."""
+    try:
+        currents = np.asarray(leakage["current"], float)
+        frequency = np.asarray(leakage["frequency"], float)
+        noise = [np.asarray(curve, float) for curve in leakage["noise"]]
+        gains = [[np.asarray(entry.get(key, []), float) for key in ("frequency", "real", "imag")]
+                 for entry in leakage["gain"]]
+        park = float(leakage["park_current"])
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise ParameterError(f"{path}: the compensator's entry is incomplete ({error})") from None
+    if len(currents) < 2 or not np.all(np.isfinite(currents)) or np.any(np.diff(currents) <= 0):
+        raise ParameterError(f"{path}: the compensator's currents are not rising")
+    if not (math.isfinite(park) and park >= 0):
+        raise ParameterError(f"{path}: the compensator's park current is not a current ({park!r})")
+    if len(noise) != len(currents) or len(gains) != len(currents):
+        raise ParameterError(f"{path}: the compensator has another count of noise or gain runs than currents")
+    if len(frequency) < 10 or frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise ParameterError(f"{path}: the compensator's noise frequencies are short or unsorted")
+    for curve in noise:
+        if len(curve) != len(frequency) or np.any(~np.isfinite(curve)) or np.any(curve < 0):
+            raise ParameterError(f"{path}: a noise density of the compensator is short, negative or non-finite")
+    for columns in gains:
+        if len({len(column) for column in columns}) != 1 or len(columns[0]) < 10:
+            raise ParameterError(f"{path}: a gain table of the compensator is short or ragged")
+        if not all(np.all(np.isfinite(column)) for column in columns) or np.any(np.diff(columns[0]) <= 0):
+            raise ParameterError(f"{path}: a gain table of the compensator holds non-finite values")

@@ -209,7 +209,7 @@ def test_assembled_deck_drops_the_blocks_and_keeps_the_rest(tmp_path):
     lines = deck.splitlines()
     assert lines[0].startswith("noise:")
     assert lines[1:3] == [".include head.spice", ".include cells.spice"]
-    assert ".subckt channel vdd vss iref in bsout out" in lines
+    assert ".subckt channel vdd vss iref in bsout out lc_en lc_pol" in lines
     assert ".subckt detector in bsout near far cdet=270p" in lines
     assert not any(line.lower().startswith(".subckt core") for line in lines)
 

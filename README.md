@@ -99,6 +99,10 @@ that everything that failed is on the pending list.
 | `make datasheet` | the datasheet's tables in `doc/tables/` and the README's table of results from the run in `RUN` (default `build/signoff/channel`), with `build/model/agreement` and `build/signoff/core` when they exist (the README's table needs the core run); `RUNS="name=folder ..."` names the runs by hand |
 | `make plots` | the runs behind the datasheet's plots and the plots themselves, in `doc/` (after `make model`) |
 | `make input-range` | the largest DC input current of each sign and the largest 400 fC pulse rate that the channel holds at every locked corner, in `build/input_range` (outside CI) |
+| `make lc-settle` | the leakage compensator's power-up, pin edges, current steps and pulse tail, with the largest error and the settling time of each, in `build/leakage/settle.md` (outside CI; `LC_SETTLE_CORNERS` names the corners) |
+| `make lc-loop` | the compensator's loop gain and phase margin at 0, 50 nA and 1 uA at every locked corner where ngspice finds an operating point with the compensator on, in `build/leakage/loop.log` (outside CI) |
+| `make lc-train` | 400 fC trains at 10 kHz and 100 kHz with the compensator on and off, in `build/leakage/train.md` (outside CI; `LC_TRAIN_CORNERS` names the corners) |
+| `make lc-enc` | the channel model's ENC at 270 pF against the dark current that the compensator returns (0 to 1 uA), with its noise and loop from `benches/model_leakage.spice`, in `build/model/leakage/table.md` (outside CI, locked corners) |
 | `make sizing` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, the follower's operating points, and the follower and Cc choice, in `build/sizing` |
 
 CI runs `.ci/run`, which installs the Python packages, prints `signoff/pending` and calls `make test`.
