@@ -226,6 +226,89 @@ CSA output falls to 0.06 V at slow_cold). In the other direction the fast corner
 margin, which goes 12 to 13 mV negative at 20 nA while the peaks move by no more than 0.6% out to 50 nA. The plan
 asked for 50 nA of range, which slow_cold and slow_hot_low_rc miss.
 
+Leakage compensator
+-------------------
+
+The compensator returns a DC input current, the APD's dark current, to ``in`` so that Rf and the shaper's
+pole-zero copy of Rf carry almost none of it. It nulls ``csa_out`` - ``rep`` with a slow loop, and its output on
+``in`` is a sink for current of the signal's sign (``lc_pol`` low) or a source for the other sign (``lc_pol``
+high). The side that is not selected stands 6 to 11 nA, which lets a current of the other sign reach 20 nA with
+Rf holding the rest. ``lc_en`` low, the default in which the specification's rows are judged, leaves the channel
+as it was without the block, apart from 1.3 to 2.3 nA of leakage out of ``in`` at fast_hot. With the compensator
+on, the chain is AC-coupled: a pulse train lowers the baseline by its mean current. Use it when the dark current
+passes what Rf holds (20 nA at slow_cold, 10 nA of the other sign at the fast corners).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Low (0 V)
+     - High (vdd)
+   * - ``lc_en``
+     - off (default)
+     - on, with a fast path for 0.5 to 2.5 ms after the pin or the supply rises
+   * - ``lc_pol``
+     - sink: current into ``in``, the signal's sign (default)
+     - source: current out of ``in``
+
+Range
+   With the current ramped in over 2 ms after ``lc_en`` rises, the 100 fC and 400 fC peaks stay within 0.12 to
+   0.33% of their values without current and with the compensator off, for 1 uA of the selected sign at every
+   corner and both settings of ``lc_pol``, and within 0.89% for 20 nA of the other sign. These figures come from
+   the ``leakage_dc`` runs of the CI run named in the Results section (rows ``leakage_peak_shift_sink``,
+   ``_source`` and ``_other``). The saturation margins that the channel benches print stay positive except in
+   four cases, which are open: the CSA's PMOS cascode at -9.7 and -10.9 mV at fast_hot_low_vdd and fast_hot with
+   20 nA against the sink, and ``bsout``'s window at slow_hot_low_rc (-41 mV) and fast_hot_low_vdd (-5.4 mV)
+   with 1 uA in the sink (design notes, Leakage compensator). The error left at ``csa_out`` is -8 to +17 mV at
+   1 uA. The compensator adds 2 to 25 uA of supply current. Note that the fast path does not follow a ramp this
+   fast: the CSA output reaches its rail during the ramp at every corner, and settles before the charges arrive.
+
+Loop
+   The loop has one dominant pole. A 5 nA step of current is answered with at most 6% of overshoot, and 0.4 ms
+   after the step 42 to 70% of its dip is left at 1 uA, so the closed-loop time constant is at least 0.46 ms
+   (rows ``leakage_loop_overshoot`` and ``leakage_time_constant``). Tian's loop gain, where ngspice finds an
+   operating point with the compensator on (fast_hot, slow_hot_low_rc and fast_hot_low_vdd), gives 87 to 101 deg
+   of phase margin and a crossover of 10 to 13 Hz with no current and 210 to 315 Hz at 1 uA (``make lc-loop``).
+
+Noise
+   ngspice finds no operating point for the channel with the compensator on, so its ``.noise`` cannot be run.
+   The model's ENC at 270 pF, with the compensator's noise from a block run and without the photodiode's shot
+   noise, is below (``make lc-enc``, whose block run converges at slow_hot_low_rc only).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Off
+        - 0
+        - 50 nA
+        - 200 nA
+        - 1 uA
+      * - slow_hot_low_rc
+        - 4140
+        - 4159
+        - 4295
+        - 4595
+        - 5417
+
+Settling and pulse trains
+   The records are in ``doc/leakage_records.md`` (``make lc-settle``, ``make lc-train`` and ``make lc-loop`` on the
+   netlist of commit e5bb42d, tt, slow_cold and fast_hot for settling, tt and slow_cold for trains). After a
+   power-up with 1 uA present, the 100 fC peak at 20 ms is within 0.07% of the one at 40 ms. A 400 fC pulse with
+   1 uA held leaves a tail of -0.23 to -0.37% of its peak at ``out``. When ``lc_en`` rises with no current, the
+   error at ``csa_out`` peaks at 18 to 43 mV at tt and slow_cold and 247 mV at fast_hot, and when it rises with
+   1 uA present the CSA sits at its rail until the loop takes the current. An ``lc_pol`` edge, a change of sign
+   and an over-range are not met by the fast path: after ``lc_pol`` rises with no current, the error is still
+   +288 mV at tt 25 ms later (open). A 400 fC train at 10 kHz keeps its last peak within 0.01% of the first in
+   both modes. At 100 kHz (40 nA of mean current) the compensator lowers the baseline by 1.2 mV at tt and
+   62 mV at slow_cold over the 5 ms train, and keeps the last peak within 1%. With the compensator off, the same
+   train at slow_cold saturates the CSA, whose Rf cannot carry 40 nA there, and the last peak is 92% low.
+
+Capacitance
+   The block holds 12 pF of cap_cmim, 7,990 um2: the integrator's 10 pF and the timer's 2 pF. With it the
+   channel holds about 179,000 um2 of MIM, over the 174,800 um2 that the kit's rule MIM.gR recommends for a
+   whole chip.
+
 Departures from the specification's description
 -----------------------------------------------
 

@@ -625,8 +625,10 @@ block that was built is the one in ``spice/leakage.spice``. Its figures are in t
    * - L3
      - No operating point at slow_cold with ``lc_en`` high and little current.
      - serious
-     - Not cured. With the final block ngspice finds no operating point with ``lc_en`` high at any corner, with or
-       without a nodeset taken from a settled transient. Every CI bench with the compensator on solves its
+     - Not cured. With the final block, ngspice finds no operating point for the channel benches with ``lc_en``
+       high at any corner, and a nodeset taken from a settled transient did not help at slow_cold. The loop
+       bench's own arrangement converges at the three hot corners (``make lc-loop``). Every CI bench with the
+       compensator on solves its
        operating point with ``lc_en`` low and raises it in the transient. ``.noise`` and the AC loop cannot be run
        that way, so ``enc_leakage`` and ``enc_leakage_off_current`` are pending.
      - rows named, pending list

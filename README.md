@@ -20,31 +20,34 @@ pulse that peaks after about 1 us.
 ```
 
 Positive charge enters `in`, the CSA output steps down and the inverting shaper gives a positive pulse at `out`.
+A leakage compensator between `csa_out` and `in` (`spice/leakage.spice`) returns up to 1 uA of APD dark current
+when the pin `lc_en` is high, through a sink or, with `lc_pol` high, a source. It is off by default, and the
+specification's rows are judged with it off. The datasheet's section on it gives its range, loop and records.
 
 ## Results
 
 <!-- results: written by make datasheet (doc/tables.py) -->
 | Figure | Limit | Worst | Where | Status | Run | Source |
 |---|---|---|---|---|---|---|
-| Gain retention at 270 pF | at least 0.92 | 0.9718 | slow_hot_low_rc | met | channel | extracted core |
-| ENC at 270 pF (e- rms) | at most 6000 | 4253 | fast_hot | met | channel | extracted core |
+| Gain retention at 270 pF | at least 0.92 | 0.9719 | slow_hot_low_rc | met | channel | extracted core |
+| ENC at 270 pF (e- rms) | at most 6000 | 4257 | fast_hot | met | channel | extracted core |
 | CSA rise time at 270 pF (ns) | at most 80 | 19.0 | slow_hot_low_rc | met | channel | extracted core |
-| CSA phase margin (deg) | at least 45 | 61.4 | slow_cold, Cd 0 | met | channel | extracted core |
-| Booster phase margin (deg) | at least 45 | 70.7 | fast_hot, Cd 330 pF | met | channel | extracted core |
+| CSA phase margin (deg) | at least 45 | 61.5 | slow_cold, Cd 0 | met | channel | extracted core |
+| Booster phase margin (deg) | at least 45 | 70.5 | fast_hot, Cd 330 pF | met | channel | extracted core |
 | Follower phase margin (deg) | at least 45 | 66.9 | fast_hot_low_vdd, Cd 330 pF | met | channel | extracted core |
 | Shaper phase margin (deg) | at least 45 | 83.0 | slow_cold | met | channel | extracted core |
 | INL, 10 to 400 fC (%) | at most 1 | 0.53 | slow_cold | met | channel | extracted core |
-| Supply current (mA) | at most 4.2 at tt | 2.52 | tt | met | channel | extracted core |
-| Start-up, peak after ramp over settled | 0.97 to 1.03 | 1.0001 | fast_hot | met | channel | extracted core |
-| ENC at 270 pF, stretch (e- rms) | at most 4000 (stretch) | 4253 | fast_hot | missed | channel | extracted core |
-| Gain retention at 270 pF, stretch | at least 0.97 (stretch) | 0.9718 | slow_hot_low_rc | met | channel | extracted core |
+| Supply current (mA) | at most 4.2 at tt | 2.53 | tt | met | channel | extracted core |
+| Start-up, peak after ramp over settled | 0.97 to 1.03 | 0.9999 | slow_hot_low_rc | met | channel | extracted core |
+| ENC at 270 pF, stretch (e- rms) | at most 4000 (stretch) | 4257 | fast_hot | missed | channel | extracted core |
+| Gain retention at 270 pF, stretch | at least 0.97 (stretch) | 0.9719 | slow_hot_low_rc | met | channel | extracted core |
 | Gain retention, core configuration | at least 0.92 | 0.9718 | slow_hot_low_rc | met | core | extracted core |
 | Model ENC against the transistors' (%) | at most 15 at tt | 1.3 | tt | met | channel | model and extracted core |
 
-The runs are channel (`build/signoff/channel`, signoff run, values.csv written 2026-12-24 05:25 UTC) and core (`build/signoff/core`, signoff run, values.csv written 2026-12-24 05:27 UTC).
+The runs are channel (`build/signoff/channel`, signoff run, values.csv written 2026-12-24 08:59 UTC) and core (`build/signoff/core`, signoff run, values.csv written 2026-12-24 05:27 UTC).
 <!-- end of results -->
 
-The table above comes from the clean-clone CI run of commit 72f9691, and the model's agreement at every corner from `make model-agreement` on a scratch copy with the same devices. It is written between its two marker lines by `make datasheet` (`doc/tables.py`) from the folders of signoff
+The table above comes from the clean-clone CI run of commit e5bb42d for the channel and of commit 72f9691 for the core, whose layout has not changed since, and the model's agreement at every corner from `make model-agreement` on a scratch copy with the same devices. It is written between its two marker lines by `make datasheet` (`doc/tables.py`) from the folders of signoff
 runs, and edits to it are overwritten. Each row takes its figures from the first run that holds it. The worst value
 is taken over the corners at which the row is judged, and is the smallest for a lower limit, the largest for an
 upper one and the one nearest a bound for a range. The status is signoff's own verdict from the same run. The
