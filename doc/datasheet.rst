@@ -255,7 +255,7 @@ Range
    With the current ramped in over 2 ms after ``lc_en`` rises, the 100 fC and 400 fC peaks stay within 0.12 to
    0.33% of their values without current and with the compensator off, for 1 uA of the selected sign at every
    corner and both settings of ``lc_pol``, and within 0.89% for 20 nA of the other sign. These figures come from
-   the ``leakage_dc`` runs of the CI run named in the Results section (rows ``leakage_peak_shift_sink``,
+   the ``leakage_dc`` runs of the CI runs of e5bb42d and e8fc12d, which agree (rows ``leakage_peak_shift_sink``,
    ``_source`` and ``_other``). The saturation margins that the channel benches print stay positive except in
    four cases, which are open: the CSA's PMOS cascode at -9.7 and -10.9 mV at fast_hot_low_vdd and fast_hot with
    20 nA against the sink, and ``bsout``'s window at slow_hot_low_rc (-41 mV) and fast_hot_low_vdd (-5.4 mV)
@@ -264,14 +264,16 @@ Range
    fast: the CSA output reaches its rail during the ramp at every corner, and settles before the charges arrive.
 
 Loop
-   The loop has one dominant pole. A 5 nA step of current is answered with at most 6% of overshoot, and 0.4 ms
-   after the step 42 to 70% of its dip is left at 1 uA, so the closed-loop time constant is at least 0.46 ms
-   (rows ``leakage_loop_overshoot`` and ``leakage_time_constant``). Tian's loop gain, where ngspice finds an
+   The loop has one dominant pole. A 5 nA step of current is answered with at most 0.4% of overshoot at 0, 50 nA
+   and 1 uA, and 0.4 ms after the step 42.6 to 70.1% of its dip is left at 1 uA, so the closed-loop time
+   constant is at least 0.47 ms (rows ``leakage_loop_overshoot`` and ``leakage_time_constant``, the CI run of
+   e8fc12d). Tian's loop gain, where ngspice finds an
    operating point with the compensator on (fast_hot, slow_hot_low_rc and fast_hot_low_vdd), gives 87 to 101 deg
    of phase margin and a crossover of 10 to 13 Hz with no current and 210 to 315 Hz at 1 uA (``make lc-loop``).
 
 Noise
-   ngspice finds no operating point for the channel with the compensator on, so its ``.noise`` cannot be run.
+   ngspice finds an operating point for the channel with the compensator on only at fast_hot with 1 uA, where
+   ``.noise`` gives 5522 e- (row ``enc_leakage``, the CI run of e5bb42d). At the other corners it cannot be run.
    The model's ENC at 270 pF, with the compensator's noise from a block run and without the photodiode's shot
    noise, is below (``make lc-enc``, whose block run converges at slow_hot_low_rc only).
 

@@ -1297,11 +1297,11 @@ Figures of the built circuit
    both settings of ``lc_pol``, and by 0.14 to 0.88% with 20 nA against the selected side. Retention at
    slow_hot_low_rc is 0.97183 with no current and 0.97164 with 1 uA, and INL at slow_cold 0.533% and 0.534%,
    against 0.97186 and 0.5335% with the compensator off. With 1 uA, ENC is 5522 e- at fast_hot, the only corner
-   where the operating point converged. 0.4 ms after a 5 nA step at 1 uA, 42.6 to 69.4% of the dip is left,
-   so the closed-loop time constant is at least 0.47 ms. In that run the step came at 10 ms and read 14.8%
-   and 23.6% of overshoot at fast_hot and fast_hot_low_vdd, which was the slow recovery from the ramp before
-   it: a step at 20 ms gives 0.01 and 0.02% there (scratch run, ``lstep20``), and the bench now steps at
-   20 ms. Tian's loop gain (``make lc-loop`` on the same netlist) gives 87.3 to 100.8 deg of phase margin at
+   where the operating point converged. In that run the loop's step came at 10 ms and read 14.8% and 23.6% of
+   overshoot at fast_hot and fast_hot_low_vdd, which was the slow recovery from the ramp before it. The bench
+   now steps at 20 ms, and the CI run of e8fc12d gives at most 0.38% of overshoot at 0, 50 nA and 1 uA, and 42.6
+   to 70.1% of the dip left 0.4 ms after a 5 nA step at 1 uA, so the closed-loop time constant is at least
+   0.47 ms. Tian's loop gain (``make lc-loop`` on the same netlist) gives 87.3 to 100.8 deg of phase margin at
    fast_hot, slow_hot_low_rc and fast_hot_low_vdd for 0, 50 nA and 1 uA, and fails at tt and slow_cold on the
    operating point. The supply current with the compensator off went from 2.52 to 2.527 mA at tt.
 

@@ -41,13 +41,13 @@ specification's rows are judged with it off. The datasheet's section on it gives
 | Start-up, peak after ramp over settled | 0.97 to 1.03 | 0.9999 | slow_hot_low_rc | met | channel | extracted core |
 | ENC at 270 pF, stretch (e- rms) | at most 4000 (stretch) | 4257 | fast_hot | missed | channel | extracted core |
 | Gain retention at 270 pF, stretch | at least 0.97 (stretch) | 0.9719 | slow_hot_low_rc | met | channel | extracted core |
-| Gain retention, core configuration | at least 0.92 | 0.9718 | slow_hot_low_rc | met | core | extracted core |
+| Gain retention, core configuration | at least 0.92 | 0.9719 | slow_hot_low_rc | met | core | extracted core |
 | Model ENC against the transistors' (%) | at most 15 at tt | 1.3 | tt | met | channel | model and extracted core |
 
-The runs are channel (`build/signoff/channel`, signoff run, values.csv written 2026-12-24 08:59 UTC) and core (`build/signoff/core`, signoff run, values.csv written 2026-12-24 05:27 UTC).
+The runs are channel (`build/signoff/channel`, signoff run, values.csv written 2026-12-24 09:34 UTC) and core (`build/signoff/core`, signoff run, values.csv written 2026-12-24 09:37 UTC).
 <!-- end of results -->
 
-The table above comes from the clean-clone CI run of commit e5bb42d for the channel and of commit 72f9691 for the core, whose layout has not changed since, and the model's agreement at every corner from `make model-agreement` on a scratch copy with the same devices. It is written between its two marker lines by `make datasheet` (`doc/tables.py`) from the folders of signoff
+The table above comes from the clean-clone CI run of commit e8fc12d, and the model's agreement at every corner from `make model-agreement` on a scratch copy with the same devices. It is written between its two marker lines by `make datasheet` (`doc/tables.py`) from the folders of signoff
 runs, and edits to it are overwritten. Each row takes its figures from the first run that holds it. The worst value
 is taken over the corners at which the row is judged, and is the smallest for a lower limit, the largest for an
 upper one and the one nearest a bound for a range. The status is signoff's own verdict from the same run. The
@@ -109,8 +109,10 @@ that everything that failed is on the pending list.
 | `make sizing` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, the follower's operating points, and the follower and Cc choice, in `build/sizing` |
 
 CI runs `.ci/run`, which installs the Python packages, prints `signoff/pending` and calls `make test`.
-On a clean clone with an empty HOME, `bash .ci/run` took 5.1 minutes on 8 cores (commit 72f9691). The channel
-ended SIGNOFF OPEN with only a pending fault failing, and the core and the crossing ended SIGNOFF PASS.
+On a clean clone with an empty HOME, `bash .ci/run` took 21.4 minutes on 8 cores (commit e8fc12d). The channel
+ended SIGNOFF OPEN with only pending rows and the pending fault failing, and the core and the crossing ended
+SIGNOFF PASS. The compensator's rows and its fault add about 16 minutes to the channel's run, most of it the
+50 ms loop-step runs and the 20 runs of `leakage_dc`.
 
 ## Documents
 
