@@ -235,6 +235,14 @@ def table(corners, currents, rates, current_runs, rate_runs, sources, commands):
     return "\n".join(lines) + "\n"
 
 
+def write_table(path, text):
+    """Writes a table to its file and prints it."""
+    out = pathlib.Path(path)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(text, end="")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--current-log", required=True, help="printout of signoff sim ... input_current --at idc=...")
@@ -258,10 +266,7 @@ def main(argv=None):
     except RangeError as error:
         print(f"input_range: {error}", file=sys.stderr)
         return 1
-    out = pathlib.Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    print(text, end="")
+    write_table(args.out, text)
     return 0
 
 

@@ -4,22 +4,15 @@ import argparse
 import dataclasses
 import math
 import pathlib
-import re
 import sys
 
+from measure.input_range import RangeError, Run, parse_figures, spice_number, write_table
+
 SETTLED_MV = 5.0
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
 
 
-class LeakageError(Exception):
+class LeakageError(RangeError):
     pass
-
-
-@dataclasses.dataclass
-class Run:
-    figures: dict
-    error: str = ""
 
 
 @dataclasses.dataclass(frozen=True)
@@ -56,27 +49,6 @@ TAIL_FIGURES = ("peak_400fc_mv", "tail_mv", "quiet_span_mv")
 TRAIN_FIGURES = ("rate_khz", "pulses", "mean_current_na", "first_peak_mv", "last_peak_mv", "baseline_shift_mv",
                  "quiet_drift_mv")
 TRAINS = tuple((("lcen", lcen), ("rate", rate)) for rate in (10e3, 100e3) for lcen in (1.0, 0.0))
-
-
-def spice_number(text):
-    match = NUMBER.match(text.strip())
-    if not match:
-        raise LeakageError(f"not a number: {text!r}")
-    return float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1)
-
-
-def parse_figures(text):
-    """name=value pairs, or the message of a failed run when anything else is printed."""
-    figures = {}
-    for item in text.split(", "):
-        name, equals, value = item.partition("=")
-        if not equals or not re.fullmatch(r"\w+", name):
-            return Run({}, text.strip())
-        try:
-            figures[name] = spice_number(value)
-        except LeakageError:
-            return Run({}, text.strip())
-    return Run(figures)
 
 
 def read_logs(paths, benches):
@@ -298,13 +270,10 @@ def main(argv=None):
         else:
             runs, sources = read_logs(args.logs, {"leakage_train"})
             text = document("Leakage compensator pulse trains", train_table(runs, corners), args.command, sources)
-    except LeakageError as error:
+    except RangeError as error:
         print(f"leakage: {error}", file=sys.stderr)
         return 1
-    out = pathlib.Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    print(text, end="")
+    write_table(args.out, text)
     return 0
 
 
