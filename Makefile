@@ -53,7 +53,8 @@ datasheet:
 	$(PYTHON) doc/tables.py $(addprefix --run ,$(RUNS)) --config signoff/channel.toml --config signoff/core.toml --out doc/tables \
 		--readme README.md
 
-# largest DC input current and pulse rate at every locked corner, outside CI; table in build/input_range
+# largest DC input current, and largest pulse rate held over a 20 us train, at every locked corner, outside CI;
+# table in build/input_range
 LOCKED = tt,slow_cold,fast_hot,slow_hot_low_rc,fast_hot_low_vdd
 CURRENTS = 0,10n,20n,30n,50n,-10n,-20n,-30n,-50n
 RATES = 50k,100k,150k,200k

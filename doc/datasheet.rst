@@ -186,7 +186,9 @@ DC input current and signal rate
 The Rf pseudo-resistor carries any DC current into the input, the APD's dark current as well as the mean
 signal current, so its range sets both limits. A current is held when the 100 fC and 400 fC peaks stay within 2%
 of their values without it and every saturation margin that the benches print stays positive. A rate is held
-when the last of a train of evenly spaced 400 fC pulses stays within 2% of the first. The figures come from
+when the last of a train of evenly spaced 400 fC pulses stays within 2% of the first and within 0.5% of the one
+before it. The trains last 20 us, which is three pulses at 100 kHz and too short for the baseline to settle, so a
+rate whose mean current passes the current column is not held, whatever its train shows. The figures come from
 ``make input-range`` (benches ``input_current`` and ``input_rate`` of ``benches/input_range.toml``, extracted
 core), over the currents 0, 10, 20, 30 and 50 nA of each sign and the rates 50, 100, 150 and 200 kHz. They were
 taken with Cc at 45 pF and the shaper in rhigh, and ``make input-range`` has not been run since Cc went to 75 pF
@@ -206,7 +208,7 @@ and the shaper to rppd.
    * - slow_cold
      - 20
      - 20
-     - 100
+     - under 100
    * - fast_hot
      - 50 or more
      - 10
@@ -214,17 +216,20 @@ and the shaper to rppd.
    * - slow_hot_low_rc
      - 30
      - 30
-     - 100
+     - under 100
    * - fast_hot_low_vdd
      - 50 or more
      - 10
      - 200 or more
 
-So at every corner the channel holds 20 nA in the signal's direction, 10 nA in the other and 100 kHz of full-scale pulses,
-at every corner. In the signal's direction the cold and slow corners end where Rf leaves its range (at 30 nA the
-CSA output falls to 0.06 V at slow_cold). In the other direction the fast corners end on the PMOS cascode's
-margin, which goes 12 to 13 mV negative at 20 nA while the peaks move by no more than 0.6% out to 50 nA. The plan
-asked for 50 nA of range, which slow_cold and slow_hot_low_rc miss.
+So at every corner the channel holds 20 nA in the signal's direction and 10 nA in the other. A steady train adds
+its mean current (rate times 400 fC, 40 nA at 100 kHz) to the signal's direction, so 100 kHz of full-scale pulses
+fails at slow_cold, slow_hot_low_rc and slow_hot_high_rc, where a steady 100 kHz train saturates the CSA (at
+slow_cold its last peak is 92% low, section Leakage compensator, Settling and pulse trains). In the signal's
+direction the cold and slow corners end where Rf leaves its range (at 30 nA the CSA output falls to 0.06 V at
+slow_cold). In the other direction the fast corners end on the PMOS cascode's margin, which goes 12 to 13 mV
+negative at 20 nA while the peaks move by no more than 0.6% out to 50 nA. The plan asked for 50 nA of range,
+which slow_cold and slow_hot_low_rc miss.
 
 Leakage compensator
 -------------------

@@ -1391,3 +1391,20 @@ The other sign at the fast corners (open)
    fast_hot_low_vdd and fast_hot. Attempts: park at 8.4 nA (-4.9 mV in the first cut's review), at 9.5 nA
    (-5.2 mV before the later changes, -9.7 to -10.9 mV after). A park current large enough would break the
    10 nA that the unselected side may stand.
+
+DC input current and signal rate
+--------------------------------
+
+These come from ``signoff sim benches/input_range.toml input_rate --at rate=100k --at span=240u`` (24 pulses of
+400 fC, compensator off) with the core extracted from its layout and merged, at the corners named.
+
+Rates read from a 20 us train
+   ``input_rate`` ends its train after 20 us, three pulses at 100 kHz. Where Rf carries less than a train's mean
+   current (40 nA at 100 kHz, against the datasheet's 20 nA at slow_cold and 30 nA at slow_hot_low_rc), ``csa_out``
+   walks down with each pulse, but three pulses are too few to show it, so the datasheet gave 100 kHz at those
+   corners and said that every corner holds it. With 24 pulses the last peak over the first is 0.095 at slow_cold,
+   0.296 at slow_hot_low_rc, 0.394 at slow_hot_high_rc (a scratch configuration of the crossings with this bench,
+   not kept) and 1.0005 at tt, with ``csa_out`` at 0.045, 0.170, 0.185 and 0.781 V before the last pulse. The
+   datasheet now gives under 100 kHz at the slow corners, says that a rate whose mean current passes the current
+   column is not held, and the README says that ``make input-range`` gives the largest rate held over a 20 us
+   train. The bench is unchanged.

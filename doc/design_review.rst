@@ -5,7 +5,7 @@ The plan was reviewed before any circuit existed, and a second set of cases was 
 plan alone. The first complete channel then gave a third set, and the bias and booster change a fourth, each
 reviewed before it was built. The signed-off channel gave a fifth set (X1 to X9), and the change of the
 follower's reference that answers two of them a sixth (Y1 to Y3), reviewed before it was built. The range work
-gave a seventh (Z1 to Z6), and the shunt's sense loop that answers Z3 an eighth (S1 to S8), reviewed before it
+gave a seventh (Z1 to Z7), and the shunt's sense loop that answers Z3 an eighth (S1 to S8), reviewed before it
 was built. Each finding below is a concrete failing case, and the last column names the test or
 run that covers it. In the first two tables the figures come from ``signoff run signoff/channel.toml`` on the
 first complete channel (schematic, four corners). In the last two they come from ``signoff sim`` of every bench of
@@ -448,6 +448,12 @@ with the core as signoff extracts it and as one instance per device.
      - ``make datasheet`` writes the README's table of results from the runs it names, with each row's worst
        corner, verdict and run.
      - ``tests/test_tables.py``; README
+   * - Z7
+     - ``input_rate``'s 20 us train (three pulses at 100 kHz) read 100 kHz as held at the slow corners, where
+       its 40 nA mean passes Rf's range.
+     - minor
+     - The datasheet's rates follow the current column.
+     - 24-pulse runs (design notes)
 
 Findings on the shunt's sense loop
 ----------------------------------

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Largest DC input current and pulse rate that the channel holds, from the printed runs of input_current and
-input_rate, as a Markdown table."""
+"""Largest DC input current that the channel holds, and largest pulse rate held over the bench's short train, from
+the printed runs of input_current and input_rate, as a Markdown table."""
 import argparse
 import dataclasses
 import math

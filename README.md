@@ -101,7 +101,7 @@ that everything that failed is on the pending list.
 | `make model-agreement` | the model's ENC against the transistors' at every locked corner, in `build/model/agreement` (outside CI, which holds the row at tt) |
 | `make datasheet` | the datasheet's tables in `doc/tables/` and the README's table of results from the run in `RUN` (default `build/signoff/channel`), with `build/model/agreement` and `build/signoff/core` when they exist (the README's table needs the core run); `RUNS="name=folder ..."` names the runs by hand |
 | `make plots` | the runs behind the datasheet's plots and the plots themselves, in `doc/` (after `make model`) |
-| `make input-range` | the largest DC input current of each sign and the largest 400 fC pulse rate that the channel holds at every locked corner, in `build/input_range` (outside CI) |
+| `make input-range` | the largest DC input current of each sign that the channel holds at every locked corner, and the largest 400 fC pulse rate held over a 20 us train there (not the largest rate that the channel holds), in `build/input_range` (outside CI) |
 | `make lc-settle` | the leakage compensator's power-up, pin edges, current steps and pulse tail, with the largest error and the settling time of each, in `build/leakage/settle.md` (outside CI; `LC_SETTLE_CORNERS` names the corners) |
 | `make lc-loop` | the compensator's loop gain and phase margin at 0, 50 nA and 1 uA at every locked corner where ngspice finds an operating point with the compensator on, in `build/leakage/loop.log` (outside CI) |
 | `make lc-train` | 400 fC trains at 10 kHz and 100 kHz with the compensator on and off, in `build/leakage/train.md` (outside CI; `LC_TRAIN_CORNERS` names the corners) |
