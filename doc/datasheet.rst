@@ -186,9 +186,10 @@ DC input current and signal rate
 The Rf pseudo-resistor carries any DC current into the input, the APD's dark current as well as the mean
 signal current, so its range sets both limits. A current is held when the 100 fC and 400 fC peaks stay within 2%
 of their values without it and every saturation margin that the benches print stays positive. A rate is held
-when the last of a train of evenly spaced 400 fC pulses stays within 2% of the first and within 0.5% of the one
-before it. The trains last 20 us, which is three pulses at 100 kHz and too short for the baseline to settle, so a
-rate whose mean current passes the current column is not held, whatever its train shows. The figures come from
+when the last of a train of evenly spaced 400 fC pulses stays within 2% of the first and, in a train of three
+pulses or more, the last two differ by no more than 0.5% of the first. The trains last 20 us, which is three
+pulses at 100 kHz and too short for the baseline to settle, so a rate whose mean current passes the current column
+is not held, whatever its train shows. The figures come from
 ``make input-range`` (benches ``input_current`` and ``input_rate`` of ``benches/input_range.toml``, extracted
 core), over the currents 0, 10, 20, 30 and 50 nA of each sign and the rates 50, 100, 150 and 200 kHz. They were
 taken with Cc at 45 pF and the shaper in rhigh, and ``make input-range`` has not been run since Cc went to 75 pF
